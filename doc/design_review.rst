@@ -1,0 +1,143 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  Review findings of the column plan and their cover
+.. ---------------------------------------------------------------------------
+
+Design review of the column plan
+================================
+
+The plan of the column was reviewed twice before design work, by readers who
+had no part in it and were given only the specification and the plan. Each
+finding below is a failing case worked through by hand, with its fix and the
+bench or run that covers it. The second review's cases carry the prefix R2.
+State is either *fixed* (the fix is in the design and its bench runs in CI),
+*documented* (the fix is a rule at a port, stated in the datasheet) or *open*
+(listed in signoff/pending with its reason).
+
+The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 20 6
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - DR-1
+     - Comparator 7 in calibration at tt: with MC1 at VPRE (0.6 V) and the tail
+       node 0.3 to 0.75 V high, the compensation pair is off and the pump runs
+       to the end of its swing.
+     - high
+     - MC1's gate sits on the comparator's own tap and the hold capacitor is
+       precharged from that tap, so both devices share the input pair's
+       gate-source voltage. The trim gain is the width ratio of the pairs.
+     - offset bench at taps 1, 4 and 7 with its step figures; rows
+       offset_residual and settle_clocks
+     - fixed
+   * - DR-2
+     - Offset bench at tap 7 with the positive input on the whole top plate:
+       kickback moves the tap by 18 mV, which calibration never sees, and the
+       bench reports 9 to 15 mV of residual offset.
+     - high
+     - Every single-comparator bench puts the comparator's own share of the top
+       plate, Ctop / 7, on the positive input.
+     - offset and drift benches; column bench codes at taps 1 and 7
+     - fixed
+   * - DR-3
+     - Drift bench at ff_hot with a 200 fF hold capacitor and minimum-length
+       switches: 7.5 mV of threshold drift in 20 us.
+     - high
+     - Hold capacitor near 1 pF, T-switches with L of at least 0.5 um on the
+       hold node, droop budget 0.3 mV.
+     - drift bench, row offset_drift at ff_hot
+     - fixed
+   * - DR-4
+     - Energy at tt with 35 ungated flops: 6.5 pJ of clock power alone.
+     - high
+     - Every register but the phase counter, code, valid and the write request
+       is clock-gated during conversion.
+     - energy bench; the gate-level sequencer deck is open
+     - open
+   * - DR-5
+     - ss_cold, MAC 14: the bottom-plate PMOS has 1.0 V of gate drive and
+       misses 0.25 % settling in one clock.
+     - medium
+     - Driver well on VREF, sized from the pfet table at ss_cold, precharge
+       released on the falling edge of clock 0.
+     - column bench at ss_cold and sf_cold
+     - fixed
+   * - DR-6
+     - ss_cold and sf_cold, comparators 2 and 3: transmission gates have a dead
+       band near 0.75 to 0.95 V and lag the top plate by 10 to 30 mV.
+     - medium
+     - Every transmission gate on a signal is sized at 0.85 V, ss_cold and
+       1.62 V for a time constant under 0.5 ns.
+     - column bench at ss_cold and sf_cold
+     - fixed
+   * - DR-7
+     - Sleep at ff_hot: reset holds nearly 2 V across standard-Vt PMOS, about
+       40 um of which exceed the 200 nA row.
+     - medium
+     - One pfet_01v8_hvt header per calcomp, long bitcell pull-ups.
+     - sleep bench, row sleep_current at ff_hot
+     - fixed
+   * - DR-8
+     - A write that clears a row in clock 2 of a conversion moves the floating
+       top plate by one MAC step before the decision.
+     - medium
+     - The sequencer carries out a write in clock 0 of a conversion, or at once
+       while the column is not converting.
+     - column bench, which writes weights while converting
+     - fixed
+   * - DR-9
+     - CI time: the plan left out samples and the gate-level sequencer, and a
+       fault on the column row would cost 60 CPU minutes.
+     - medium
+     - Energy bench split from the gate-level sequencer deck, planted circuit
+       faults aimed at the sleep and noise rows.
+     - .ci/run prints each configuration's wall time
+     - fixed
+   * - R2-1
+     - Seven 1 pF hold capacitors on a 60 kOhm ladder give a slowest tap time
+       constant near 55 ns, so an 8-clock hold precharge leaves tap 5 about
+       180 mV low, which calibration cannot remove in time.
+     - high
+     - The ladder is near 36 kOhm and the hold precharge lasts 16 clocks. The
+       offset bench loads every tap with its own calcomp.
+     - ladder settling run; offset bench with seven calcomps; row settle_clocks
+     - fixed
+   * - R2-2
+     - No rule stops the clock in sleep. A running clock costs a flop 2.6 uA,
+       and a clock stopped with wake leaves the column awake.
+     - medium
+     - The user keeps clk running for 8 clocks after wake falls, then stops it
+       low, and restarts it at least 2 clocks before wake rises.
+     - sleep bench, which follows that sequence
+     - documented
+   * - R2-3
+     - Wake held high for 1 ms: hold droop moves the thresholds by about 15 mV
+       while valid still strobes.
+     - medium
+     - The longest awake time is 20 us, the drift row's window. Wake must then
+       go low so that the column recalibrates.
+     - drift bench over 20 us
+     - documented
+   * - R2-4
+     - Two one-clock writes during conversion: the first is lost or the second
+       overwrites it.
+     - medium
+     - During conversion a write request is held stable for five clocks, which
+       always covers one clock 0.
+     - column bench (writes requested in clocks 1, 2 and 3); the sequencer
+       bench case is open
+     - fixed
+   * - R2-5
+     - The offset bench holds the positive input through a stiff source, so
+       the plate's own kickback is absorbed and only the tap's is seen.
+     - medium
+     - The search voltage is sampled onto Ctop / 7 through a transistor switch
+       that opens before the comparator clock rises.
+     - offset and drift benches
+     - fixed

@@ -1,0 +1,109 @@
+* ----------------------------------------------------------------------------
+* ladder.sp  Reference ladder for the seven comparator taps
+* ----------------------------------------------------------------------------
+
+.subckt ladder vpre vladder enable_b tap1 tap2 tap3 tap4 tap5 tap6 tap7 vdd vss
+
+* Every unit is res_high_po w=2.85 l=3.8, 0.58 kOhm at tt, so the string is
+* 20.9 kOhm. A 36 kOhm string with 7 pF of hold capacitors on the taps misses
+* 2 mV at 160 ns by a factor of 5. The 10.8 um2 unit gives 0.5 mV sigma at the
+* middle tap.
+
+* ----------------------------------------------------------------------------
+* Resistor string
+* ----------------------------------------------------------------------------
+
+* vpre to tap1
+xr1   vpre   n1     vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+xr2   n1     n2     vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+xr3   n2     tap1   vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+
+* tap1 to tap2
+xr4   tap1   n1_1   vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+xr5   n1_1   n1_2   vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+xr6   n1_2   n1_3   vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+xr7   n1_3   tap2   vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+
+* tap2 to tap3
+xr8   tap2   n2_1   vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+xr9   n2_1   n2_2   vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+xr10  n2_2   n2_3   vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+xr11  n2_3   tap3   vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+
+* tap3 to tap4
+xr12  tap3   n3_1   vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+xr13  n3_1   n3_2   vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+xr14  n3_2   n3_3   vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+xr15  n3_3   tap4   vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+
+* tap4 to tap5
+xr16  tap4   n4_1   vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+xr17  n4_1   n4_2   vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+xr18  n4_2   n4_3   vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+xr19  n4_3   tap5   vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+
+* tap5 to tap6
+xr20  tap5   n5_1   vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+xr21  n5_1   n5_2   vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+xr22  n5_2   n5_3   vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+xr23  n5_3   tap6   vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+
+* tap6 to tap7
+xr24  tap6   n6_1   vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+xr25  n6_1   n6_2   vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+xr26  n6_2   n6_3   vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+xr27  n6_3   tap7   vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+
+* tap7 to the enable switch
+xr28  tap7   n7_1   vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+xr29  n7_1   n7_2   vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+xr30  n7_2   n7_3   vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+xr31  n7_3   n7_4   vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+xr32  n7_4   n7_5   vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+xr33  n7_5   n7_6   vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+xr34  n7_6   n7_7   vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+xr35  n7_7   n7_8   vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+xr36  n7_8   head   vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+
+* ----------------------------------------------------------------------------
+* Enable switch
+* ----------------------------------------------------------------------------
+
+* Twenty 10 um fingers give 20 Ohm at tt and 21 Ohm at ss_cold, under 0.1 % of
+* the string. Off, the gate is at vdd and the string falls to vpre.
+xen1   head   enable_b vladder vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xen2   head   enable_b vladder vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xen3   head   enable_b vladder vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xen4   head   enable_b vladder vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xen5   head   enable_b vladder vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xen6   head   enable_b vladder vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xen7   head   enable_b vladder vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xen8   head   enable_b vladder vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xen9   head   enable_b vladder vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xen10  head   enable_b vladder vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xen11  head   enable_b vladder vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xen12  head   enable_b vladder vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xen13  head   enable_b vladder vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xen14  head   enable_b vladder vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xen15  head   enable_b vladder vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xen16  head   enable_b vladder vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xen17  head   enable_b vladder vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xen18  head   enable_b vladder vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xen19  head   enable_b vladder vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xen20  head   enable_b vladder vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
+
+* ----------------------------------------------------------------------------
+* Tap decoupling
+* ----------------------------------------------------------------------------
+
+* Each tap carries 258 fF (w=l=11.2), the comparator's own share of the top
+* plate, so that both inputs take the same kickback step. Top plate on the tap.
+xdc1   tap1   vss    sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xdc2   tap2   vss    sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xdc3   tap3   vss    sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xdc4   tap4   vss    sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xdc5   tap5   vss    sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xdc6   tap6   vss    sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xdc7   tap7   vss    sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+
+.ends ladder
