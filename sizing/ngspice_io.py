@@ -2,11 +2,14 @@
 # ngspice_io.py  Running ngspice and reading its sweep results
 # ----------------------------------------------------------------------------
 
+import argparse
 import csv
 import math
 import os
 import re
 import subprocess
+import sys
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -47,6 +50,20 @@ def deck_header(title, corner):
             f".param vdd={corner.vdd}\n"
             f".temp {corner.temp}\n"
             f".option num_threads=1\n")
+
+
+def dc_sweep_control(source, start, stop, step, vectors, table_file):
+    """Control block that sweeps one source and writes the vectors with their names."""
+    return [".control",
+            "set num_threads=1",
+            "save " + " ".join(vectors),
+            f"dc {source} {start} {stop} {step}",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "option numdgt=7",
+            f"wrdata {table_file} " + " ".join(vectors),
+            ".endc",
+            ".end"]
 
 
 def run(deck, workdir, name):
@@ -148,3 +165,26 @@ def format_value(value):
     if isinstance(value, str):
         return value
     return f"{value:.5g}"
+
+
+def command_line(program, description, sweep, tables, argv=None):
+    """Common command line of the sweeps: corners, output folder and work folder."""
+    parser = argparse.ArgumentParser(prog=program, description=description)
+    parser.add_argument("--corner", action="append", choices=sorted(CORNERS),
+                        help="corner to sweep (repeatable, default tt and ss_cold)")
+    parser.add_argument("--out", default=str(tables), help="folder for the CSV tables")
+    parser.add_argument("--workdir", help="folder for decks and logs (default a temporary one)")
+    args = parser.parse_args(argv)
+    corners = args.corner or ["tt", "ss_cold"]
+    try:
+        if args.workdir:
+            written = sweep(corners, args.out, args.workdir)
+        else:
+            with tempfile.TemporaryDirectory(prefix="sizing_") as workdir:
+                written = sweep(corners, args.out, workdir)
+    except NgspiceError as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+    for path in written:
+        print(f"wrote {path}")
+    return 0

@@ -3,10 +3,8 @@
 # sweep_delay.py  Inverter delay and latch regeneration against size
 # ----------------------------------------------------------------------------
 
-import argparse
 import math
 import sys
-import tempfile
 from pathlib import Path
 
 if __package__ in (None, ""):
@@ -175,25 +173,8 @@ def sweep(corner_names, out_dir, workdir):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Tabulate inverter delay and latch regeneration against size.")
-    parser.add_argument("--corner", action="append", choices=sorted(ngspice_io.CORNERS),
-                        help="corner to sweep (repeatable, default tt and ss_cold)")
-    parser.add_argument("--out", default=str(TABLES), help="folder for the CSV tables")
-    parser.add_argument("--workdir", help="folder for decks and logs (default a temporary one)")
-    args = parser.parse_args(argv)
-    corners = args.corner or ["tt", "ss_cold"]
-    try:
-        if args.workdir:
-            written = sweep(corners, args.out, args.workdir)
-        else:
-            with tempfile.TemporaryDirectory(prefix="delay_") as workdir:
-                written = sweep(corners, args.out, workdir)
-    except ngspice_io.NgspiceError as error:
-        print(f"sweep_delay: {error}", file=sys.stderr)
-        return 1
-    for path in written:
-        print(f"wrote {path}")
-    return 0
+    return ngspice_io.command_line(GENERATOR, "Tabulate inverter delay and latch regeneration against size.",
+                                   sweep, TABLES, argv)
 
 
 if __name__ == "__main__":

@@ -3,10 +3,8 @@
 # sweep_gmid.py  gm/ID and drive tables of the core devices
 # ----------------------------------------------------------------------------
 
-import argparse
 import math
 import sys
-import tempfile
 from pathlib import Path
 
 if __package__ in (None, ""):
@@ -63,16 +61,7 @@ def gmid_deck(corner, table_file):
                 lines.append(f"{name} mid gp vdd vdd sky130_fd_pr__{device} w={WIDTH} l={length} {junctions(WIDTH)}")
     vectors = [vector(device, length, parameter)
                for device in DEVICES for length in LENGTHS for parameter in PARAMETERS]
-    lines.append(".control")
-    lines.append("set num_threads=1")
-    lines.append("save " + " ".join(vectors))
-    lines.append(f"dc vgs 0 {corner.vdd} {VGS_STEP}")
-    lines.append("set wr_singlescale")
-    lines.append("set wr_vecnames")
-    lines.append("option numdgt=7")
-    lines.append(f"wrdata {table_file} " + " ".join(vectors))
-    lines.append(".endc")
-    lines.append(".end")
+    lines += ngspice_io.dc_sweep_control("vgs", 0, corner.vdd, VGS_STEP, vectors, table_file)
     return "\n".join(lines) + "\n", vectors
 
 
@@ -88,7 +77,10 @@ def gmid_rows(corner, table):
 
 
 def small_signal(drain_current, gm, gds, cgg, width):
-    """Drain current, gm, gds, cgg and the figures derived from them, for one bias point."""
+    """Drain current, gm, gds, cgg and the figures derived from them, for one bias point.
+
+    fT is gm / (2 pi cgg), the intrinsic figure without junction or wire loads.
+    """
     if drain_current <= 0 or gm <= 0 or gds <= 0 or cgg <= 0 or width <= 0:
         raise ngspice_io.NgspiceError(
             f"operating point has id={drain_current}, gm={gm}, gds={gds}, cgg={cgg}, w={width}")
@@ -113,16 +105,7 @@ def drive_deck(corner, table_file):
         lines.append(f"{instance('pfet_01v8', length)} d 0 src src sky130_fd_pr__pfet_01v8 "
                      f"w={WIDTH} l={length} {junctions(WIDTH)}")
     vectors = [vector("pfet_01v8", length, parameter) for length in LENGTHS for parameter in ("id", "gds")]
-    lines.append(".control")
-    lines.append("set num_threads=1")
-    lines.append("save " + " ".join(vectors))
-    lines.append(f"dc vsd {DRIVE_STEP} {DRIVE_SOURCE} {DRIVE_STEP}")
-    lines.append("set wr_singlescale")
-    lines.append("set wr_vecnames")
-    lines.append("option numdgt=7")
-    lines.append(f"wrdata {table_file} " + " ".join(vectors))
-    lines.append(".endc")
-    lines.append(".end")
+    lines += ngspice_io.dc_sweep_control("vsd", DRIVE_STEP, DRIVE_SOURCE, DRIVE_STEP, vectors, table_file)
     return "\n".join(lines) + "\n", vectors
 
 
@@ -174,25 +157,8 @@ def sweep(corner_names, out_dir, workdir):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Sweep gm/ID, ID/W, gm/gds and fT of the core devices.")
-    parser.add_argument("--corner", action="append", choices=sorted(ngspice_io.CORNERS),
-                        help="corner to sweep (repeatable, default tt and ss_cold)")
-    parser.add_argument("--out", default=str(TABLES), help="folder for the CSV tables")
-    parser.add_argument("--workdir", help="folder for decks and logs (default a temporary one)")
-    args = parser.parse_args(argv)
-    corners = args.corner or ["tt", "ss_cold"]
-    try:
-        if args.workdir:
-            written = sweep(corners, args.out, args.workdir)
-        else:
-            with tempfile.TemporaryDirectory(prefix="gmid_") as workdir:
-                written = sweep(corners, args.out, workdir)
-    except ngspice_io.NgspiceError as error:
-        print(f"sweep_gmid: {error}", file=sys.stderr)
-        return 1
-    for path in written:
-        print(f"wrote {path}")
-    return 0
+    return ngspice_io.command_line(GENERATOR, "Sweep gm/ID, ID/W, gm/gds and fT of the core devices.",
+                                   sweep, TABLES, argv)
 
 
 if __name__ == "__main__":

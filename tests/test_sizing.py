@@ -145,3 +145,10 @@ def test_run_fails_on_ngspice_error(tmp_path):
     deck = "broken deck\nx1 a 0 nosuch\nr1 a 0 1k\n.control\nop\n.endc\n.end\n"
     with pytest.raises(ngspice_io.NgspiceError):
         ngspice_io.run(deck, tmp_path, "broken")
+
+
+@pytest.mark.parametrize("module", [sweep_gmid, sweep_delay])
+def test_main_fails_without_kit(tmp_path, monkeypatch, module):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    assert module.main(["--corner", "tt", "--out", str(tmp_path / "tables")]) == 1
+    assert not (tmp_path / "tables").exists()

@@ -1,0 +1,61 @@
+* ----------------------------------------------------------------------------
+* bitcell.sp  Weight cell with its bottom-plate driver and Cu
+* ----------------------------------------------------------------------------
+
+.subckt bitcell wl bl blb x share top vref vdd vss
+
+* ----------------------------------------------------------------------------
+* Weight storage
+* ----------------------------------------------------------------------------
+
+* The cell is never read through its bit lines, so read stability sets no
+* ratio. The long pull-ups cut the off-state leakage at ff_hot and leave the
+* access devices an easy write.
+xpu_q   q    qb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1.0  as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpu_qb  qb   q    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1.0  as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpd_q   q    qb   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpd_qb  qb   q    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* Access
+xax_q   bl   wl   q    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xax_qb  blb  wl   qb   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* ----------------------------------------------------------------------------
+* Row gate
+* ----------------------------------------------------------------------------
+
+* nand = not (q and x and share)
+xng_q   nand q     vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xng_x   nand x     vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xng_s   nand share vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xns_s   nand share ns1  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xns_x   ns1  x     ns2  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xns_q   ns2  q     vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+
+* ----------------------------------------------------------------------------
+* Bottom-plate driver
+* ----------------------------------------------------------------------------
+
+* The PMOS has source and well on vref, so its gate drive is 1.0 V at every
+* supply. At ss_cold pfet_01v8 gives 22.5 kOhm um at l=0.15 and falls off
+* steeply with length, so it is minimum length. At 6 um, 14 plates reach 0.25 %
+* of VREF 2 ns after share rises at ss_cold, and a lone plate, which carries
+* the whole of Cu, in 6 ns.
+xdrv_p  bottom nand vref vref sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xdrv_n  bottom nand vss  vss  sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* ----------------------------------------------------------------------------
+* Unit capacitor
+* ----------------------------------------------------------------------------
+
+* Cu is w=l=6.9, 99.4 fF at tt (113.8 fF at ss_cold, 86.1 fF at ff_hot). The
+* top plate (c0, capm) is on the shared top net and the met3 bottom plate (c1)
+* on the driver, so the plate parasitic to substrate stays off the summing node.
+xcu     top  bottom sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+
+* Estimated wire loads: met3 bottom plate and its route to the driver, and
+* this cell's length of the met4 top net
+cw_bottom bottom vss 3f
+cw_top    top    vss 1f
+
+.ends bitcell

@@ -1,0 +1,65 @@
+* ----------------------------------------------------------------------------
+* column_switch.sp  Top-plate precharge, padding capacitor and write driver
+* ----------------------------------------------------------------------------
+
+.subckt column_switch top vpre pre wen wdata bl blb vdd vss
+
+* ----------------------------------------------------------------------------
+* Top-plate precharge
+* ----------------------------------------------------------------------------
+
+* Only 1.02 V of gate drive at ss_cold, less the body effect of vpre, so the
+* switch is lvt. It brings a top plate at the MAC = 16 level back to within
+* 0.1 mV of vpre in 5 ns at ss_cold.
+xpre    top    pre    vpre vss  sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58
+
+* A half-width dummy with both ends on top takes back the channel and overlap
+* charge that the switch leaves on top at release. Its gate follows pre
+* inverted, so it turns on only after the switch is off.
+xpre_n  pre_b  pre    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpre_p  pre_b  pre    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xdummy  top    pre_b  top  vss  sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
+
+* ----------------------------------------------------------------------------
+* Padding capacitor
+* ----------------------------------------------------------------------------
+
+* Cpad + Cpar = 2 Cu. Cpar is estimated at 115 fF: 7 comparator inputs
+* (70 fF), the precharge switch and its dummy (19 fF), 16 bitcell lengths of
+* top net (16 fF) and the route to the comparators (10 fF). Cpad is w=l=6.32,
+* 83.7 fF at tt.
+xpad    top    vss    sky130_fd_pr__cap_mim_m3_1 w=6.32 l=6.32
+
+* Estimated wire load of the top net from the array to the comparators
+cw_top  top    vss    10f
+
+* ----------------------------------------------------------------------------
+* Write driver
+* ----------------------------------------------------------------------------
+
+xwen_n  wen_b  wen    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xwen_p  wen_b  wen    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xdat_n  data_b wdata  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdat_p  data_b wdata  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+
+* bl = wdata while wen is high
+xbl_p1  blp1   data_b vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xbl_p2  bl     wen_b  blp1 vdd  sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xbl_n2  bl     wen    bln1 vss  sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xbl_n1  bln1   data_b vss  vss  sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* blb = not wdata while wen is high
+xblb_p1 blbp1  wdata  vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xblb_p2 blb    wen_b  blbp1 vdd  sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xblb_n2 blb    wen    blbn1 vss  sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xblb_n1 blbn1  wdata  vss  vss  sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* Keepers hold both bit lines high while wen is low, so they never float
+xkeep_bl  bl   vss    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xkeep_blb blb  vss    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* Estimated wire load of each bit line along 16 cells
+cw_bl   bl     vss    8f
+cw_blb  blb    vss    8f
+
+.ends column_switch
