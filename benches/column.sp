@@ -16,7 +16,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save clk wake valid code0 code1 code2 xcol.cclk dec1 dec2 dec3 dec4 dec5 dec6 dec7
-tran 50p $&tstop
+tran 0.5n $&tstop
 let cclk = v(xcol.cclk)
 wrdata column.dat clk wake valid code0 code1 code2 cclk dec1 dec2 dec3 dec4 dec5 dec6 dec7
 .endc

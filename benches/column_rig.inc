@@ -141,6 +141,8 @@ aoutputs
 * Column
 * ============================================================================
 
+.include ../spice/column.sp
+
 xcol vdd 0 vpre vref vladder clk
 + x0 x1 x2 x3 x4 x5 x6 x7
 + x8 x9 x10 x11 x12 x13 x14 x15

@@ -4,9 +4,11 @@ Wesmar sleep bench: column current with the ladder off and weights held
 * ----------------------------------------------------------------------------
 
 * Weights are written while awake. Wake then falls, the clock runs eight more
-* clocks and stops low, and the currents are averaged 400 ns to 600 ns later.
+* clocks and stops low. The hold and decoupling capacitors discharge through
+* the ladder into vpre for about a microsecond, so the currents are averaged
+* from 3.0 us to 3.5 us after the clock stops.
 .include sleep_stimulus.inc
 .include column_rig.inc
 
-.tran 50p {tstop}
+.tran 0.5n {tstop}
 .meas tran sleep_na param='1e9*(abs(i_vdd) + abs(i_vpre) + abs(i_vref) + abs(i_vladder))'

@@ -151,7 +151,7 @@ def sleep():
     for edge in range(stop):
         clock.set(rising(edge) - EDGE / 2, 1)
         clock.set(falling(edge) - EDGE / 2, 0)
-    begin, end = falling(stop) + 400e-9, falling(stop) + 600e-9
+    begin, end = falling(stop) + 3.0e-6, falling(stop) + 3.5e-6
     lines = [clock.pwl(), f".param tstop={end:.4e}",
              f".meas tran i_vdd avg i(vvdd) from={begin:.4e} to={end:.4e}",
              f".meas tran i_vpre avg i(vvpre) from={begin:.4e} to={end:.4e}",

@@ -2,10 +2,8 @@
 * column.sp  Wesmar 16-row column with its read-out
 * ----------------------------------------------------------------------------
 
-.include bitcell.sp
-.include column_switch.sp
-.include ladder.sp
-.include calcomp.sp
+* The blocks' subcircuits come from their own files, which the benches'
+* sign-off configuration supplies, so this file includes none of them.
 
 .subckt column vdd vss vpre vref vladder clk
 + x0 x1 x2 x3 x4 x5 x6 x7

@@ -1,0 +1,122 @@
+# Wesmar
+
+Wesmar is an analog and mixed-signal IP block on SKY130 for wearable biosignal chips. It is one 16-row
+charge-domain compute-in-memory column with a 3-bit flash read-out. Each row stores a one-bit weight in a 6T
+cell, and the column computes the dot product (MAC, 0 to 16) of the weights with 16 one-bit row inputs as
+charge on one shared top plate. Seven double-tail latch comparators compare the top plate with the taps of a
+res_high_po ladder, and each one nulls its own offset with a charge-pump calibration at every wake-up. The
+code is min(floor(MAC/2), 7), one result every four clocks of a 100 MHz clock (25 MS/s).
+
+## 1 Block diagram
+
+```
+   x[15:0]  wl/wdata/wen                      vpre      vladder = vpre + vref
+      |         |                              |             |
+      |   +-----v------+   wordline[15:0]    +-v-------------v-+
+      |   |            |--------------+      |  ladder, 36 x   |
+      |   | sequencer  |  pre, share  |      |  res_high_po    |
+      |   |  (RTL)     |--------+     |      +-+--+--+--+--+--++
+      |   |            | clk_en |     |        |  |  |  |  |  |  tap1..tap7
+      |   +--^------+--+        |     |        |  |  |  |  |  |
+      |      |      |    cal, hpre, coarse,    |  |  |  |  |  |
+      |  dec[7:1]   |    sleep, ladder_off     v  v  v  v  v  v  (one each)
+      |      |      v           |     |     +---------------------+
+      +------|--> 16 bitcells --+-----+---> |  7 calcomp          |
+             |   (6T, NAND3,       top      |  comparator + pump  |
+             |    driver, Cu)    plate ---> |  calibration +      |
+             |   column_switch              |  sleep header       |
+             +------------------------------+---------------------+
+   code[2:0], valid, ready, tdo <- sequencer
+```
+
+The comparator clock is the bench clock gated by a sky130_fd_sc_hd__dlclkp cell at transistor level. The phase
+and control signals reach the blocks through sky130_fd_sc_hd buffers at transistor level.
+
+## 2 Results
+
+The figures below come from the schematic (no block is drawn yet), with the RTL sequencer in the loop through
+ngspice's d_cosim and Icarus. Each names the run that made it.
+
+RESULTS_TABLE
+
+## 3 Ports
+
+The column has the following ports.
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.8 V (1.62 to 1.98 V), 0 V | core supply and ground |
+| vpre | reference | 0.6 V | top-plate precharge, ladder bottom |
+| vref | reference | 1.0 V | bottom-plate drive |
+| vladder | reference | vpre + 1.0 V | ladder top, a second VREF source stacked on vpre |
+| clk | input | vdd | 100 MHz clock |
+| rst_n | input | vdd | asynchronous reset of the sequencer |
+| wake | input | vdd | 1 calibrates and then converts, 0 sleeps |
+| x[15:0] | input | vdd | row inputs, stable from clock 1 to clock 3 of a conversion |
+| wl[15:0], wdata, wen | input | vdd | weight write request, one row at a time |
+| test | input | vdd | production test mode (not built yet) |
+| code[2:0], valid | output | vdd | result and its strobe, one per four clocks |
+| ready | output | vdd | calibration finished |
+| tdo | output | vdd | serial pass flags of the test mode (held low until the test mode is built) |
+
+The following rules apply at the ports.
+
+- Sleep. The clock must keep running for 8 clocks after wake falls and is then stopped low. It must be
+  restarted at least 2 clocks before wake rises. The sequencer sees wake through two synchroniser flops and is
+  asleep within 3 clocks of wake falling.
+- Awake time. Calibration happens only at wake-up, and the hold capacitors droop afterwards. Wake must not stay
+  high for longer than 20 us, the window over which the drift row is verified. Taking wake low and high again
+  recalibrates the column.
+- Writes. While the column is converting, wl, wdata and wen must be held stable for five clocks per write. The
+  write is carried out in clock 0 of a conversion, when every bottom plate is grounded. While calibrating it is
+  carried out at once. A request while asleep is ignored.
+
+## 4 Timing
+
+A conversion takes four clocks.
+
+| Clock | Action |
+|---|---|
+| 0 | top plate precharged to VPRE (released on the falling edge), comparators in reset, pending write carried out |
+| 1 | row drivers enabled, the top plate settles for a whole clock |
+| 2 | comparator clock high, decisions latched |
+| 3 | code captured, valid high, row drivers released |
+
+At wake-up the sleep headers close and the ladder is enabled at once. The hold capacitors are precharged from
+their taps for 16 clocks, and calibration then runs for 64 clocks with one decision per clock, the first 16
+with the coarse pump step. ready rises after calibration, and the first code is valid 83 clocks after the
+sequencer leaves sleep (clock 3 of the first conversion).
+
+## 5 Set-up and tests
+
+The project needs the tools of this machine kind: ngspice 45 with XSPICE and its ivlng d_cosim shim, Icarus
+Verilog 13, Python 3.11, the sky130A PDK under $PDK_ROOT, and `signoff`, the project's sign-off tool. Only a
+last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is
+listed in signoff/pending.
+
+Two commands do all the set-up on a fresh machine. The first runs the whole column at the typical corner, the
+second runs the tests that CI runs (pytest on the project's own code, then `signoff run` on each configuration
+in signoff/).
+
+    make column
+    make test
+
+`bash .ci/run` installs the system packages that it uses and then runs `make test`. The set-up makes a Python
+virtual environment in build/venv with numpy, scipy and pytest, and builds the sequencer for Icarus.
+
+## 6 Files
+
+| Path | Contents |
+|---|---|
+| spice/ | one SPICE subcircuit per block (bitcell, column_switch, ladder, comparator, calibration, calcomp) and the column |
+| rtl/ | the sequencer in SystemVerilog |
+| benches/ | ngspice benches, the stimulus generator and the column rig |
+| sizing/ | gm/ID and delay sweeps and their tables |
+| wesmar/ | measurements that the benches' post scripts use |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | the design review table and the design notes |
+
+## 7 Open items
+
+Every row and part of the specification that is not met or not built yet is listed in signoff/pending, which
+CI prints.
