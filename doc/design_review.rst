@@ -104,9 +104,12 @@ The findings are listed in the following table.
        constant near 55 ns, so an 8-clock hold precharge leaves tap 5 about
        180 mV low, which calibration cannot remove in time.
      - high
-     - The ladder is near 36 kOhm and the hold precharge lasts 16 clocks. The
-       offset bench loads every tap with its own calcomp.
-     - ladder settling run; offset bench with seven calcomps; row settle_clocks
+     - The ladder is 20.9 kOhm and the hold precharge lasts 16 clocks, which
+       leaves every tap within 1.5 mV of its end at ss_cold. The offset and
+       drift benches load every tap with a calcomp or its 1 pF hold
+       capacitor.
+     - ladder settling run (block run, tt and ss_cold); offset and drift
+       benches; row settle_clocks
      - fixed
    * - R2-2
      - No rule stops the clock in sleep. A running clock costs a flop 2.6 uA,
