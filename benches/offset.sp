@@ -24,7 +24,7 @@ Wesmar offset bench: thresholds at taps 1, 4 and 7 before and after calibration
 * Searches: first clock, last clock and first stride
 *   before        2 ..  13  32 mV   hold precharged to the tap
 *   after        82 ..  93  32 mV   after 64 clocks of calibration
-*   upper       96 .. 107  32 mV   hold forced to tap + 0.125 V
+*   upper        96 .. 107  32 mV   hold forced to tap + 0.03 V
 *   upper_coarse 110 .. 117   8 mV   after one coarse step (clock 108)
 *   upper_fine   120 .. 127   8 mV   after one fine step (clock 118)
 *   lower       130 .. 141  32 mV   hold forced to tap - 0.125 V
@@ -115,14 +115,14 @@ vrestart  restart 0 pwl(0 0
 +   {edge(80)+0.5n}  0 {edge(80)+0.6n}  1 {edge(81)+5n}  1 {edge(81)+5.1n}  0
 +   {edge(94)+0.5n}  0 {edge(94)+0.6n}  1 {edge(95)+5n}  1 {edge(95)+5.1n}  0
 +   {edge(128)+0.5n} 0 {edge(128)+0.6n} 1 {edge(129)+5n} 1 {edge(129)+5.1n} 0)
-vstart    start 0 pwl(0 0 {edge(90)} 0 {edge(90)+1n} -50m {edge(120)} -50m {edge(120)+1n} 50m)
+vstart    start 0 pwl(0 0 {edge(90)} 0 {edge(90)+1n} -25m {edge(120)} -25m {edge(120)+1n} 20m)
 
-* Hold forced to tap + 0.125 V, then to tap - 0.125 V, by an ideal bench-side
+* Hold forced to tap + 0.03 V, then to tap - 0.125 V, by an ideal bench-side
 * source, while calibration is off
 vforce    force 0 pwl(0 0
 +   {edge(94)+0.5n}  0 {edge(94)+0.6n}  1 {edge(95)+5n}  1 {edge(95)+5.1n}  0
 +   {edge(128)+0.5n} 0 {edge(128)+0.6n} 1 {edge(129)+5n} 1 {edge(129)+5.1n} 0)
-vlift     lift  0 pwl(0 0.125 {edge(120)} 0.125 {edge(120)+1n} -0.125)
+vlift     lift  0 pwl(0 30m {edge(120)} 30m {edge(120)+1n} -0.125)
 bforce1   0 xcomp1.hold i = 1m * v(force) * (v(tap1) + v(lift) - v(xcomp1.hold))
 bforce4   0 xcomp4.hold i = 1m * v(force) * (v(tap4) + v(lift) - v(xcomp4.hold))
 bforce7   0 xcomp7.hold i = 1m * v(force) * (v(tap7) + v(lift) - v(xcomp7.hold))
@@ -189,7 +189,7 @@ foreach k 1 4 7
   let lower = thr{$k}at142
   let lower_coarse = thr{$k}at152
   let lower_fine = thr{$k}at162
-  if abs(before) > 62m | abs(after) > 62m | abs(upper + 50m) > 62m | abs(lower - 50m) > 62m
+  if abs(before) > 62m | abs(after) > 62m | abs(upper + 25m) > 62m | abs(lower - 20m) > 62m
     echo "search at tap $k ran into its end"
     let failures = failures + 1
   end

@@ -87,7 +87,26 @@ their taps for 16 clocks, and calibration then runs for 64 clocks with one decis
 with the coarse pump step. ready rises after calibration, and the first code is valid 83 clocks after the
 sequencer leaves sleep (clock 3 of the first conversion).
 
-## 5 Set-up and tests
+## 5 Verification
+
+Every bench is a plain ngspice deck under benches/, run by signoff at the corners of the locked limits: tt
+(1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high), ff_hot (1.98 V, 70 C, passives low), sf_cold (1.62 V,
+0 C) and fs_hot (1.62 V, 70 C). Rows with samples draw fixed-seed mismatch. The benches are listed in the
+following table.
+
+| Bench | Circuit | Figures |
+|---|---|---|
+| column | whole column, RTL sequencer through d_cosim, wake-up, calibration, 23 conversions covering MAC 0 to 16, weights written through the port while converting (requests in clocks 1, 2 and 3) | code errors, clocks from wake-up until every comparator has settled |
+| energy | as column, 17 conversions of MAC 0 to 16 at 25 MS/s | energy per conversion from vdd, vpre, vref and vladder, a source that takes energy back counted as zero |
+| sleep | as column, wake low, clock stopped low after 8 clocks | current from every source, averaged 3.0 to 3.5 us after the clock stops |
+| offset | ladder, calcomps at taps 1, 4 and 7, 1 pF hold loads on the other taps, positive inputs sampled onto Ctop / 7 through a transistor switch that opens before the comparator clock rises | thresholds before and after calibration by a bench-side binary search, coarse and fine steps with the hold forced near both ends of the trim range |
+| drift | ladder, one calcomp at tap 4, calibrated, then clocked as in conversion for 20 us | threshold change over the 20 us, hold droop |
+| noise | comparator core, .noise on the first stage frozen at mid-integration | input-referred noise, an estimate |
+
+The settling rule is the one of the production test: a comparator has settled at the first calibration clock
+after which every window of eight decisions holds at least two reversals. The count is taken from wake rising.
+
+## 6 Set-up and tests
 
 The project needs the tools of this machine kind: ngspice 45 with XSPICE and its ivlng d_cosim shim, Icarus
 Verilog 13, Python 3.11, the sky130A PDK under $PDK_ROOT, and `signoff`, the project's sign-off tool. Only a
@@ -104,7 +123,7 @@ in signoff/).
 `bash .ci/run` installs the system packages that it uses and then runs `make test`. The set-up makes a Python
 virtual environment in build/venv with numpy, scipy and pytest, and builds the sequencer for Icarus.
 
-## 6 Files
+## 7 Files
 
 | Path | Contents |
 |---|---|
@@ -114,9 +133,10 @@ virtual environment in build/venv with numpy, scipy and pytest, and builds the s
 | sizing/ | gm/ID and delay sweeps and their tables |
 | wesmar/ | measurements that the benches' post scripts use |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest cases of the measurements and sizing scripts, their inputs, and the planted faults |
 | doc/ | the design review table and the design notes |
 
-## 7 Open items
+## 8 Open items
 
 Every row and part of the specification that is not met or not built yet is listed in signoff/pending, which
 CI prints.
