@@ -101,7 +101,18 @@ named.
     the difference of two plates (1.25 and 1.0 um) swung in opposite
     directions, about 1.3 fF.
 
-4.8 Offset search read half-made decisions
+4.8 Input switches too small for the input pair
+    With minimum transmission gates (0.42 um) in front of the 8 um input
+    pair, the column read every code about three steps high at tt while
+    calibration still dithered. A single calcomp showed why: the input gates
+    are kicked up when the first stage resets, and the minimum gates left
+    both inputs 0.3 to 0.4 V above their sources at the next decision.
+    Calibration hid it, because both inputs then sit behind equal gates on
+    one tap. The gates are 4 um (nfet_01v8_lvt) and 8 um (pfet_01v8_lvt),
+    which leaves the inputs within a few mV of their sources, and the private
+    tap copy's gates are 1 and 2 um.
+
+4.9 Offset search read half-made decisions
     The search first updated its level 1.5 ns after the comparator clock
     rose. Near the threshold a decision can take longer than that, and the
     search's guard flagged garbled decisions at taps 1 and 7. The update now
