@@ -9,9 +9,11 @@ The plan of the column was reviewed twice before design work, by readers who
 had no part in it and were given only the specification and the plan. Each
 finding below is a failing case worked through by hand, with its fix and the
 bench or run that covers it. The second review's cases carry the prefix R2.
-State is either *fixed* (the fix is in the design and its bench runs in CI),
-*documented* (the fix is a rule at a port, stated in the datasheet) or *open*
-(listed in signoff/pending with its reason).
+State is *fixed* where the fix is in the design and its row is met in CI,
+*documented* where the fix is a rule at a port stated in the datasheet, and
+*open* where the fix is in the design but its row is not met or not run yet,
+which signoff/pending lists with its reason. The column bench has run at tt
+only so far, so the cases at ss_cold and sf_cold stay open.
 
 The findings are listed in the following table.
 
@@ -35,7 +37,7 @@ The findings are listed in the following table.
        gate-source voltage. The trim gain is the width ratio of the pairs.
      - offset bench at taps 1, 4 and 7 with its step figures; rows
        offset_residual and settle_clocks
-     - fixed
+     - open
    * - DR-2
      - Offset bench at tap 7 with the positive input on the whole top plate:
        kickback moves the tap by 18 mV, which calibration never sees, and the
@@ -44,7 +46,7 @@ The findings are listed in the following table.
      - Every single-comparator bench puts the comparator's own share of the top
        plate, Ctop / 7, on the positive input.
      - offset and drift benches; column bench codes at taps 1 and 7
-     - fixed
+     - open
    * - DR-3
      - Drift bench at ff_hot with a 200 fF hold capacitor and minimum-length
        switches: 7.5 mV of threshold drift in 20 us.
@@ -52,7 +54,7 @@ The findings are listed in the following table.
      - Hold capacitor near 1 pF, T-switches with L of at least 0.5 um on the
        hold node, droop budget 0.3 mV.
      - drift bench, row offset_drift at ff_hot
-     - fixed
+     - open
    * - DR-4
      - Energy at tt with 35 ungated flops: 6.5 pJ of clock power alone.
      - high
@@ -67,7 +69,7 @@ The findings are listed in the following table.
      - Driver well on VREF, sized from the pfet table at ss_cold, precharge
        released on the falling edge of clock 0.
      - column bench at ss_cold and sf_cold
-     - fixed
+     - open
    * - DR-6
      - ss_cold and sf_cold, comparators 2 and 3: transmission gates have a dead
        band near 0.75 to 0.95 V and lag the top plate by 10 to 30 mV.
@@ -75,7 +77,7 @@ The findings are listed in the following table.
      - Every transmission gate on a signal is sized at 0.85 V, ss_cold and
        1.62 V for a time constant under 0.5 ns.
      - column bench at ss_cold and sf_cold
-     - fixed
+     - open
    * - DR-7
      - Sleep at ff_hot: reset holds nearly 2 V across standard-Vt PMOS, about
        40 um of which exceed the 200 nA row.
@@ -90,7 +92,7 @@ The findings are listed in the following table.
      - The sequencer carries out a write in clock 0 of a conversion, or at once
        while the column is not converting.
      - column bench, which writes weights while converting
-     - fixed
+     - open
    * - DR-9
      - CI time: the plan left out samples and the gate-level sequencer, and a
        fault on the column row would cost 60 CPU minutes.
@@ -110,7 +112,7 @@ The findings are listed in the following table.
        capacitor.
      - ladder settling run (block run, tt and ss_cold); offset and drift
        benches; row settle_clocks
-     - fixed
+     - open
    * - R2-2
      - No rule stops the clock in sleep. A running clock costs a flop 2.6 uA,
        and a clock stopped with wake leaves the column awake.
@@ -135,7 +137,7 @@ The findings are listed in the following table.
        always covers one clock 0.
      - column bench (writes requested in clocks 1, 2 and 3); the sequencer
        bench case is open
-     - fixed
+     - open
    * - R2-5
      - The offset bench holds the positive input through a stiff source, so
        the plate's own kickback is absorbed and only the tap's is seen.
@@ -143,4 +145,4 @@ The findings are listed in the following table.
      - The search voltage is sampled onto Ctop / 7 through a transistor switch
        that opens before the comparator clock rises.
      - offset and drift benches
-     - fixed
+     - open

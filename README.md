@@ -37,7 +37,24 @@ and control signals reach the blocks through sky130_fd_sc_hd buffers at transist
 The figures below come from the schematic (no block is drawn yet), with the RTL sequencer in the loop through
 ngspice's d_cosim and Icarus. Each names the run that made it.
 
-RESULTS_TABLE
+The figures were made by `signoff run signoff/wesmar.toml` in `bash .ci/run` on a clean clone of commit 3836967
+(the last change before it was to these files), at the corners and seeds of the locked limits. All come from the
+schematic. A row that is not met is listed in signoff/pending with its reason.
+
+| Row | Limit | Result | Corner, samples | State |
+|---|---|---|---|---|
+| Code errors over the MAC values | 0 | 8 of 23 conversions, codes one step low from MAC 6 up | tt, 2 samples | not met |
+| Clocks from wake-up to settled | at most 64 | 19 in both samples | tt, 2 samples | printed, not judged (equal samples) |
+| Residual offset after calibration, taps 1, 4, 7 | at most 5 mV | 16.4 to 55.0 mV where the search ended (5 of 16); 11 searches ran into their end | tt, 16 samples | not met |
+| Uncalibrated offset, same taps | printed | 27.4 to 47.6 mV (same 5 samples) | tt, 16 samples | printed |
+| Offset drift over 20 us | at most 1 mV | 5.6 to 11.6 mV, hold droop 0.7 to 0.8 mV | ff_hot, 4 samples | not met |
+| Energy per conversion at 25 MS/s | at most 8 pJ | 5.62 pJ (vdd, vpre, vref, vladder; sequencer's own energy not included) | tt | met, sequencer pending |
+| Sleep current | at most 200 nA | 52.4 nA | ff_hot | met |
+| Input noise, estimate from .noise | at most 1 mV (stretch) | 0.42 to 0.55 mV rms | all five corners | met |
+| Model agreement, sequencer bench and reset, flow | see limits | not built | | pending |
+
+In the same run the energy splits as 1.92 pJ from the ladder (vladder), 0.46 pJ from VREF (bottom plates) and
+3.23 pJ from vdd (comparators, clock gate, buffers and bitcells). vpre takes 0.02 pJ back, which counts as zero.
 
 ## 3 Ports
 
