@@ -13,8 +13,8 @@
 
 * Every n-well stays on vdd, so that the switches on top, tap and hold never
 * forward-bias a well while the awake rail is down.
-xheader   awake sleep vdd vdd sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xdecap    awake vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xheader   awake sleep vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xdecap    awake vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * ============================================================================
 * Comparator and calibration

@@ -8,24 +8,30 @@
 * Input switches
 * ============================================================================
 
+* The 8 um input pair kicks its gates by several hundred mV when the first
+* stage resets, so each gate is 4/8 um (lvt) for a time constant well under
+* 0.5 ns into that load at 0.85 V. Minimum gates left the inputs 0.3 to 0.4 V
+* off their sources at the decision.
+
 * top in conversion
-xtop_n     inp   cal_b    top   vss   sky130_fd_pr__nfet_01v8_lvt  w=2  l=0.15  as=0.58  ad=0.58  ps=4.58  pd=4.58
-xtop_p     inp   cal_buf  top   well  sky130_fd_pr__pfet_01v8_lvt  w=2  l=0.35  as=0.58  ad=0.58  ps=4.58  pd=4.58
+xtop_n     inp  cal_b  top  vss  sky130_fd_pr__nfet_01v8_lvt  w=4  l=0.15  as=1.16  ad=1.16  ps=8.58  pd=8.58
+xtop_p     inp  cal  top  well  sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  as=2.32  ad=2.32  ps=16.58  pd=16.58
 
 * tap in calibration
-xtap_n     inp   cal_buf  tap   vss   sky130_fd_pr__nfet_01v8_lvt  w=2  l=0.15  as=0.58  ad=0.58  ps=4.58  pd=4.58
-xtap_p     inp   cal_b    tap   well  sky130_fd_pr__pfet_01v8_lvt  w=2  l=0.35  as=0.58  ad=0.58  ps=4.58  pd=4.58
+xtap_n     inp  cal  tap  vss  sky130_fd_pr__nfet_01v8_lvt  w=4  l=0.15  as=1.16  ad=1.16  ps=8.58  pd=8.58
+xtap_p     inp  cal_b  tap  well  sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  as=2.32  ad=2.32  ps=16.58  pd=16.58
 
 * Always-on copy on the negative input, so that both inputs see the same
 * resistance and kickback
-xinn_n     inn   vdd      tap   vss   sky130_fd_pr__nfet_01v8_lvt  w=2  l=0.15  as=0.58  ad=0.58  ps=4.58  pd=4.58
-xinn_p     inn   vss      tap   well  sky130_fd_pr__pfet_01v8_lvt  w=2  l=0.35  as=0.58  ad=0.58  ps=4.58  pd=4.58
+xinn_n     inn  vdd  tap  vss   sky130_fd_pr__nfet_01v8_lvt  w=4  l=0.15  as=1.16  ad=1.16  ps=8.58  pd=8.58
+xinn_p     inn  vss  tap  well  sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  as=2.32  ad=2.32  ps=16.58  pd=16.58
 
 * Private copy of the tap for the gate of the compensation device, so that its
 * kickback lands on its own capacitor, the same in calibration and conversion,
-* and never on the tap
-xbias_n    bias  vdd      tap   vss   sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15  as=0.29  ad=0.29  ps=2.58  pd=2.58
-xbias_p    bias  vss      tap   well  sky130_fd_pr__pfet_01v8_lvt  w=1  l=0.35  as=0.29  ad=0.29  ps=2.58  pd=2.58
+* and never on the tap. 1/2 um so that the copy recovers from each kick
+* between decisions.
+xbias_n    bias  vdd  tap  vss   sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.5  as=0.29  ad=0.29  ps=2.58  pd=2.58
+xbias_p    bias  vss  tap  well  sky130_fd_pr__pfet_01v8_lvt  w=2  l=0.5  as=0.58  ad=0.58  ps=4.58  pd=4.58
 xbias      bias  vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * ============================================================================
@@ -68,10 +74,7 @@ xcpark_p   tap  park_b  p_coarse  well  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0
 * Pump timing
 * ============================================================================
 
-* Mode inverters. The input switches take cal through two inverters on the
-* awake rail, so that every input gate sags with that rail alike.
-xcalb_p cal_buf cal_b vdd well sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.52 pd=2.52
-xcalb_n cal_buf cal_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+* Mode inverters
 xcali_p cal_b cal vdd well sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.52 pd=2.52
 xcali_n cal_b cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xhpri_p hpre_b hpre vdd well sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.52 pd=2.52
