@@ -38,7 +38,7 @@ The figures below come from the schematic (no block is drawn yet), with the RTL 
 ngspice's d_cosim and Icarus. Each names the run that made it.
 
 The figures were made by `signoff run signoff/wesmar.toml` in `bash .ci/run` on a clean clone with an empty HOME, of commit 3d94cf9
-(the README and design review were written from it afterwards), at the corners and seeds of the locked limits. All come from the
+(only this paragraph changed after it), at the corners and seeds of the locked limits. All come from the
 schematic. A row that is not met is listed in signoff/pending with its reason.
 
 | Row | Limit | Result | Corner, samples | State |
