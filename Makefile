@@ -8,7 +8,7 @@ PYTHON  := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl cosim_smoke stimulus column test pytest signoff clean
+.PHONY: all setup rtl cosim_smoke stimulus column plots test pytest signoff clean
 
 all: rtl
 
@@ -52,6 +52,12 @@ stimulus: setup
 
 column: setup
 	signoff sim signoff/wesmar.toml column --corner tt
+
+# Datasheet plot from the two tt samples of a column run (default: the last
+# `make column`; RUN=build/signoff/wesmar/... takes those of a whole run)
+RUN ?= build/signoff/wesmar.sim.column/spec/column
+plots: setup
+	PYTHONPATH=$(CURDIR) $(PYTHON) doc/plot_column.py $(RUN)/tt_sample_1/column.dat $(RUN)/tt_sample_2/column.dat
 
 test: pytest signoff
 

@@ -89,13 +89,16 @@ bthr4     thr4 0 v = v(top4) - v(tap4)
 xsearch4  tap4 out4 gate update restart start level4 guard4 vdd search
 
 * Sampling switch opens 1 ns before each rising edge, so that the top plate
-* share floats through the decision and keeps its kickback.
+* share floats through the decision and keeps its kickback. It is a 4 um lvt
+* gate, 1.2 kOhm at 1.0 V and tt (own operating point), 0.4 ns into Ctop / 7,
+* so that each level settles within its 5.9 ns window and the share keeps no
+* memory of the level before. A 1 um standard-Vt gate is 20 kOhm there.
 vsample   sample   0 pulse(0 {vdd} {edge(0)+3n}  0.1n 0.1n 5.9n {period})
 vsample_b sample_b 0 pulse({vdd} 0 {edge(0)+3n}  0.1n 0.1n 5.9n {period})
 rplate4   level4 feed4 100
-xsn4      top4 sample   feed4 0   sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsp4      top4 sample_b feed4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xshare4   top4 0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xsn4      top4 sample   feed4 0   sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xsp4      top4 sample_b feed4 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xshare4   top4 0 sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
 
 * ============================================================================
 * Run and figures

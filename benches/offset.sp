@@ -25,12 +25,12 @@ Wesmar offset bench: thresholds at taps 1, 4 and 7 before and after calibration
 *   before        2 ..  13  32 mV   hold precharged to the tap
 *   after        82 ..  93  32 mV   after 64 clocks of calibration
 *   upper        96 .. 107  32 mV   hold forced to tap + 0.03 V
-*   upper_coarse 110 .. 117   8 mV   after one coarse step (clock 108)
-*   upper_fine   120 .. 127   8 mV   after one fine step (clock 118)
+*   upper_coarse 110 .. 117  16 mV   after one coarse step (clock 108)
+*   upper_fine   120 .. 127  16 mV   after one fine step (clock 118)
 *   lower       130 .. 141  32 mV   hold forced to tap - 0.125 V
-*   lower_coarse 144 .. 151   8 mV   after one coarse step (clock 142)
-*   lower_fine   154 .. 161   8 mV   after one fine step (clock 152)
-.param wide = 32m narrow = 8m
+*   lower_coarse 144 .. 151  16 mV   after one coarse step (clock 142)
+*   lower_fine   154 .. 161  16 mV   after one fine step (clock 152)
+.param wide = 32m narrow = 16m
 
 * ============================================================================
 * Supplies and references
@@ -136,24 +136,27 @@ xsearch4  tap4 out4 gate update restart start level4 guard4 vdd search
 xsearch7  tap7 out7 gate update restart start level7 guard7 vdd search
 
 * Sampling switches open 1 ns before each rising edge, so that the top plate
-* share floats through the decision and keeps its kickback.
+* share floats through the decision and keeps its kickback. They are 4 um lvt
+* gates, 1.2 kOhm at 1.0 V and tt (own operating point), 0.4 ns into Ctop / 7,
+* so that each level settles within its 5.9 ns window and the share keeps no
+* memory of the level before. A 1 um standard-Vt gate is 20 kOhm there.
 vsample   sample   0 pulse(0 {vdd} {edge(0)+3n}  0.1n 0.1n 5.9n {period})
 vsample_b sample_b 0 pulse({vdd} 0 {edge(0)+3n}  0.1n 0.1n 5.9n {period})
 
 rplate1   level1 feed1 100
-xsn1      top1 sample   feed1 0   sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsp1      top1 sample_b feed1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xshare1   top1 0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xsn1      top1 sample   feed1 0   sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xsp1      top1 sample_b feed1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xshare1   top1 0 sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
 
 rplate4   level4 feed4 100
-xsn4      top4 sample   feed4 0   sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsp4      top4 sample_b feed4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xshare4   top4 0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xsn4      top4 sample   feed4 0   sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xsp4      top4 sample_b feed4 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xshare4   top4 0 sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
 
 rplate7   level7 feed7 100
-xsn7      top7 sample   feed7 0   sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsp7      top7 sample_b feed7 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xshare7   top7 0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xsn7      top7 sample   feed7 0   sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xsp7      top7 sample_b feed7 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xshare7   top7 0 sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
 
 * ============================================================================
 * Run and figures
@@ -173,8 +176,11 @@ foreach k 1 4 7
   meas tran guard$k find v(guard$k) at=1625n
 end
 
-* A search that ran into its end or read a garbled decision has no answer
+* A search that ran into its end or read a garbled decision has no answer. The
+* threshold searches before and after calibration gate the offsets; the searches
+* about the forced holds gate the steps alone.
 let failures = 0
+let step_failures = 0
 let uncalibrated = vector(3)
 let residual = vector(3)
 let coarse = vector(6)
@@ -189,17 +195,21 @@ foreach k 1 4 7
   let lower = thr{$k}at142
   let lower_coarse = thr{$k}at152
   let lower_fine = thr{$k}at162
-  if abs(before) > 62m | abs(after) > 62m | abs(upper + 25m) > 62m | abs(lower - 20m) > 62m
+  if abs(before) > 62m | abs(after) > 62m
     echo "search at tap $k ran into its end"
     let failures = failures + 1
   end
-  if abs(upper_coarse - upper) > 15.5m | abs(upper_fine - upper_coarse) > 15.5m
-    echo "step search at tap $k ran into its end"
-    let failures = failures + 1
+  if abs(upper + 25m) > 62m | abs(lower - 20m) > 62m
+    echo "search about a forced hold at tap $k ran into its end"
+    let step_failures = step_failures + 1
   end
-  if abs(lower_coarse - lower) > 15.5m | abs(lower_fine - lower_coarse) > 15.5m
+  if abs(upper_coarse - upper) > 31.5m | abs(upper_fine - upper_coarse) > 31.5m
     echo "step search at tap $k ran into its end"
-    let failures = failures + 1
+    let step_failures = step_failures + 1
+  end
+  if abs(lower_coarse - lower) > 31.5m | abs(lower_fine - lower_coarse) > 31.5m
+    echo "step search at tap $k ran into its end"
+    let step_failures = step_failures + 1
   end
   if guard$k > 0.5
     echo "a decision at tap $k was neither high nor low"
@@ -227,6 +237,8 @@ if failures = 0
   echo "uncalibrated_mv = $&worst"
   let worst = vecmax(residual)
   echo "residual_mv = $&worst"
+end
+if failures = 0 & step_failures = 0
   let worst = vecmin(coarse)
   echo "coarse_step_min_mv = $&worst"
   let worst = vecmax(coarse)

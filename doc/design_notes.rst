@@ -39,12 +39,30 @@ named.
     switch and its dummy were added. Cpar was estimated again at 115 fF and
     Cpad set to 83.7 fF, which gives g = 0.88887 at tt.
 
+2.4 Gain far below 8/9 after the input switches were widened
+    With the 4/8 um input switches of note 4.8 the column read 8 of 23 codes
+    one step low from MAC 6 up, in both tt samples. The top plate rose
+    46.5 mV a MAC step instead of 55.6 mV, a gain of 0.744: an ac run of the
+    whole column with the comparators in reset gave Ctop = 2.13 pF and a
+    parasitic load near 470 fF, about 50 fF of it from each comparator's
+    input switches. The switches are now 2 um nfet_01v8_lvt and 2 um
+    pfet_01v8_lvt (7.8 kOhm at 0.85 V, ss_cold and 1.62 V, 0.3 ns into an
+    input gate), the unit capacitor is 7.8 um square (126.4 fF at tt) and
+    Cpad 22.8 fF for the 230 fF of parasitic load that the same ac run then
+    gave. The ac run gives Ctop = 2.277 pF and g = 0.888, and the top plate
+    lands within 2 mV of its ideal level at every MAC value in the column
+    bench at tt. The tap decoupling and the share capacitors of the offset
+    and drift benches follow Ctop / 7 (12.6 um square, 325 fF).
+
 3 Bitcell
 ---------
 
 3.1 Lone bottom plate slow at ss_cold
     With a 4 um driver PMOS a lone plate took 8.1 ns to reach 0.25 % of VREF
-    at ss_cold, too close to the 10 ns clock. The driver is 6 um (5.8 ns).
+    at ss_cold, too close to the 10 ns clock. The driver became 6 um
+    (5.8 ns), and 8 um once the unit capacitor grew to 126 fF (note 2.4):
+    the lone plate then reaches 0.25 % of VREF 5.4 ns after share rises at
+    ss_cold.
 
 4 Calibrated comparator
 -----------------------
@@ -108,9 +126,10 @@ named.
     are kicked up when the first stage resets, and the minimum gates left
     both inputs 0.3 to 0.4 V above their sources at the next decision.
     Calibration hid it, because both inputs then sit behind equal gates on
-    one tap. The gates are 4 um (nfet_01v8_lvt) and 8 um (pfet_01v8_lvt),
-    which leaves the inputs within a few mV of their sources, and the private
-    tap copy's gates are 1 and 2 um.
+    one tap. The gates became 4 um (nfet_01v8_lvt) and 8 um (pfet_01v8_lvt),
+    which left the inputs within a few mV of their sources. They were later
+    cut to 2 um each, because their capacitance on the top plate cut the gain
+    (note 2.4).
 
 4.9 Offset search read half-made decisions
     The search first updated its level 1.5 ns after the comparator clock
@@ -118,6 +137,20 @@ named.
     search's guard flagged garbled decisions at taps 1 and 7. The update now
     sits 6 ns after the rising edge, after the clock has fallen, while the
     output latch holds the decision.
+
+4.10 Private tap copy moved MC1's gate but not the hold node
+    MC1's gate sat on a private copy of the tap behind an always-on gate
+    (note 4.6), so it followed the tap while the hold node floated. A tap
+    that sits at another level in conversion than in calibration, from its
+    kickback or from the ladder's lag, then moves the trim. In the column
+    bench at tt (signoff sim, 2026-12-25, sample 1, with the fix below) the
+    hold nodes move against their taps by 4 to 25 mV between the last
+    calibration clock and the first conversion; with MC1's gate on a copy
+    of the tap, all of that would have entered the trims. MC1's gate now sits
+    on a 1 pF MIM capacitor matched to the hold capacitor, precharged from
+    the tap with it by the same T-switch and then left afloat, so both gates
+    carry the same kickback and leakage and the tap's level no longer enters
+    the trim.
 
 5 Sequencer
 -----------
@@ -140,14 +173,29 @@ named.
     still asleep (sleep falls three clocks after wake rises), so it was
     ignored. The first request now starts seven clocks after reset.
 
+5.4 Hold capacitors left afloat in sleep
+    With MC1's gate on its own 1 pF capacitor (note 4.10) the sleep bench at
+    ff_hot read 290 nA, 259 nA of it flowing into vpre. It was charge, not
+    leakage: hpre was low in sleep, so the hold capacitors and MC1's gate
+    capacitors floated and drained through the pfet halves of their open
+    switches in weak inversion. A copy of the sleep deck with these nodes
+    saved showed the hold nodes of comparators 4 and 7 still 60 to 85 mV
+    above their taps 3.5 us after the clock stopped. The sequencer now holds
+    hpre high in reset and sleep, so these capacitors follow their taps to
+    vpre with the ladder, and the sleep bench reads 35.6 nA at ff_hot
+    (signoff sim, 2026-12-25).
+
 6 Benches
 ---------
 
 6.1 Column bench far over its time budget
     With a 50 ps time step and reltol of 1e-4 the column bench ran 2.7 min
     per 200 ns of simulated time, about 24 min a run. The step limit is now
-    0.5 ns and reltol the default, and a run at tt takes 14.5 min, still
-    over the 6 min of the plan's CI budget.
+    0.5 ns and reltol the default, and a run at tt took 14.5 min, still
+    over the 6 min of the plan's CI budget. Note 6.3 put reltol back to 1e-4
+    with the 0.5 ns step limit: a column run at tt now takes about 37 min,
+    and its time-out is 90 min, because a run at ss_cold takes nearly an
+    hour while every core is busy.
 
 6.2 Sleep current read during the discharge
     The first sleep run read 1.10 uA at ff_hot, nearly all of it flowing into
@@ -158,3 +206,33 @@ named.
     discharge. A single calcomp in sleep at ff_hot draws 0.23 nA from vdd and
     nothing from its tap. The bench now averages from 3.0 us to 3.5 us after
     the clock stops.
+
+6.3 Decisions scrambled by the integration tolerance
+    At the default reltol of 1e-3 a latch that regenerates from a few mV is
+    integrated with an error of about 1 mV on nodes that swing by 1.8 V, so
+    its decision can come out wrong. One calcomp at tt (sample 1, hold and
+    MC1's gate precharged together, no calibration) with its top input
+    ramped from -15 to +15 mV about its tap over 120 clocks changed its
+    decision 21 times at reltol 1e-3, some of them 20 mV from its threshold.
+    At reltol 1e-4 it changed once, at +5.1 mV (block runs on 2026-12-25
+    with a scratch deck, not kept; 8 s and 18 s). The drift bench at ff_hot
+    on the same design gave 2.3 to 9.8 mV of drift at reltol 1e-3 and 0.03
+    to 0.30 mV at 1e-4 (signoff sim, four samples each), so the drift that
+    this design shows at 1e-3 comes from the simulation, not from the
+    circuit. The earlier misses of the row (5.6 to 11.6 mV, with MC1's gate
+    on a copy of the tap) were taken at 1e-3 as well.
+    The sign-off configuration sets reltol to 1e-4 for every bench. The
+    figures of notes 4.4 to 4.9 were taken at reltol 1e-3 and were not
+    taken again.
+
+6.4 Offset search with a memory at tap 4
+    Before calibration the search at tap 4 ended between 11.8 and 12.6 mV in
+    12 of 16 samples, where mismatch should spread it by several mV, and its
+    step searches ran into their end in 10 samples. The bench samples each
+    search level onto Ctop / 7 through a transmission gate, which was 1 um
+    standard-Vt: 20.5 kOhm at 1.0 V and tt (own operating point), a time
+    constant of 6.7 ns against a 5.9 ns sampling window, so each level kept
+    part of the one before and the search followed its own history. The
+    gate is now 4 um lvt (1.2 kOhm there, 0.4 ns), in the offset and drift
+    benches alike.
+

@@ -12,8 +12,9 @@ bench or run that covers it. The second review's cases carry the prefix R2.
 State is *fixed* where the fix is in the design and its row is met in CI,
 *documented* where the fix is a rule at a port stated in the datasheet, and
 *open* where the fix is in the design but its row is not met or not run yet,
-which signoff/pending lists with its reason. The column bench has run at tt
-only so far, so the cases at ss_cold and sf_cold stay open.
+which signoff/pending lists with its reason. The column bench now runs at
+every corner; it converts without error at tt only, so the cases at ss_cold
+and sf_cold stay open.
 
 The findings are listed in the following table.
 
@@ -54,7 +55,7 @@ The findings are listed in the following table.
      - Hold capacitor near 1 pF, T-switches with L of at least 0.5 um on the
        hold node, droop budget 0.3 mV.
      - drift bench, row offset_drift at ff_hot
-     - open
+     - fixed
    * - DR-4
      - Energy at tt with 35 ungated flops: 6.5 pJ of clock power alone.
      - high
@@ -109,7 +110,9 @@ The findings are listed in the following table.
      - The ladder is 20.9 kOhm and the hold precharge lasts 16 clocks, which
        leaves every tap within 1.5 mV of its end at ss_cold. The offset and
        drift benches load every tap with a calcomp or its 1 pF hold
-       capacitor.
+       capacitor. MC1's gate capacitor is precharged with the hold capacitor
+       from the same tap, so a tap that still lags when the precharge ends
+       moves neither against the other (Design notes, section 4.10).
      - ladder settling run (block run, tt and ss_cold); offset and drift
        benches; row settle_clocks
      - open

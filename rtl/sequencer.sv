@@ -133,17 +133,20 @@ module sequencer #(
     // Mode and wake-up counters
     // ========================================================================
 
+    // hpre stays high in reset and sleep: the hold capacitors and MC1's gate
+    // capacitors then follow their taps down to vpre with the ladder, instead
+    // of leaking slowly through the hold switches for microseconds.
     always_ff @(posedge housekeeping_clk or negedge rst_n)
         if (!rst_n) begin
             sleep  <= 1'b1;
-            hpre   <= 1'b0;
+            hpre   <= 1'b1;
             cal    <= 1'b0;
             coarse <= 1'b0;
             ready  <= 1'b0;
             count  <= '0;
         end else if (!wake_sync) begin
             sleep  <= 1'b1;
-            hpre   <= 1'b0;
+            hpre   <= 1'b1;
             cal    <= 1'b0;
             coarse <= 1'b0;
             ready  <= 1'b0;

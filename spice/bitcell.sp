@@ -38,20 +38,20 @@ xns_q   ns2  q     vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=
 
 * The PMOS has source and well on vref, so its gate drive is 1.0 V at every
 * supply. At ss_cold pfet_01v8 gives 22.5 kOhm um at l=0.15 and falls off
-* steeply with length, so it is minimum length. At 6 um, 14 plates reach 0.25 %
-* of VREF 2 ns after share rises at ss_cold, and a lone plate, which carries
-* the whole of Cu, in 6 ns.
-xdrv_p  bottom nand vref vref sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xdrv_n  bottom nand vss  vss  sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* steeply with length, so it is minimum length. At 8 um a lone plate, which
+* carries the whole of Cu, reaches 0.25 % of VREF 5.4 ns after share rises at
+* ss_cold (block run).
+xdrv_p  bottom nand vref vref sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xdrv_n  bottom nand vss  vss  sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
 
 * ----------------------------------------------------------------------------
 * Unit capacitor
 * ----------------------------------------------------------------------------
 
-* Cu is w=l=6.9, 99.4 fF at tt (113.8 fF at ss_cold, 86.1 fF at ff_hot). The
-* top plate (c0, capm) is on the shared top net and the met3 bottom plate (c1)
-* on the driver, so the plate parasitic to substrate stays off the summing node.
-xcu     top  bottom sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+* Cu is w=l=7.8, 126.4 fF at tt. The top plate (c0, capm) is on the shared
+* top net and the met3 bottom plate (c1) on the driver, so the plate parasitic
+* to substrate stays off the summing node.
+xcu     top  bottom sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
 
 * Estimated wire loads: met3 bottom plate and its route to the driver, and
 * this cell's length of the met4 top net

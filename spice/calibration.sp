@@ -8,42 +8,41 @@
 * Input switches
 * ============================================================================
 
-* The 8 um input pair kicks its gates by several hundred mV when the first
-* stage resets, so each gate is 4/8 um (lvt) for a time constant well under
-* 0.5 ns into that load at 0.85 V. Minimum gates left the inputs 0.3 to 0.4 V
-* off their sources at the decision.
+* Every input switch is 2/2 um (lvt), 7.8 kOhm at 0.85 V, ss_cold and 1.62 V
+* (own sweep), 0.3 ns into an input gate. The 4/8 um switches of the first cut
+* put 50 fF on the top plate per comparator and cut the gain to 0.75.
 
 * top in conversion
-xtop_n     inp  cal_b  top  vss  sky130_fd_pr__nfet_01v8_lvt  w=4  l=0.15  as=1.16  ad=1.16  ps=8.58  pd=8.58
-xtop_p     inp  cal  top  well  sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  as=2.32  ad=2.32  ps=16.58  pd=16.58
+xtop_n     inp  cal_b  top  vss   sky130_fd_pr__nfet_01v8_lvt  w=2  l=0.15  as=0.58  ad=0.58  ps=4.58  pd=4.58
+xtop_p     inp  cal    top  well  sky130_fd_pr__pfet_01v8_lvt  w=2  l=0.35  as=0.58  ad=0.58  ps=4.58  pd=4.58
 
 * tap in calibration
-xtap_n     inp  cal  tap  vss  sky130_fd_pr__nfet_01v8_lvt  w=4  l=0.15  as=1.16  ad=1.16  ps=8.58  pd=8.58
-xtap_p     inp  cal_b  tap  well  sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  as=2.32  ad=2.32  ps=16.58  pd=16.58
+xtap_n     inp  cal    tap  vss   sky130_fd_pr__nfet_01v8_lvt  w=2  l=0.15  as=0.58  ad=0.58  ps=4.58  pd=4.58
+xtap_p     inp  cal_b  tap  well  sky130_fd_pr__pfet_01v8_lvt  w=2  l=0.35  as=0.58  ad=0.58  ps=4.58  pd=4.58
 
 * Always-on copy on the negative input, so that both inputs see the same
 * resistance and kickback
-xinn_n     inn  vdd  tap  vss   sky130_fd_pr__nfet_01v8_lvt  w=4  l=0.15  as=1.16  ad=1.16  ps=8.58  pd=8.58
-xinn_p     inn  vss  tap  well  sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.35  as=2.32  ad=2.32  ps=16.58  pd=16.58
-
-* Private copy of the tap for the gate of the compensation device, so that its
-* kickback lands on its own capacitor, the same in calibration and conversion,
-* and never on the tap. 1/2 um so that the copy recovers from each kick
-* between decisions.
-xbias_n    bias  vdd  tap  vss   sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.5  as=0.29  ad=0.29  ps=2.58  pd=2.58
-xbias_p    bias  vss  tap  well  sky130_fd_pr__pfet_01v8_lvt  w=2  l=0.5  as=0.58  ad=0.58  ps=4.58  pd=4.58
-xbias      bias  vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xinn_n     inn  vdd    tap  vss   sky130_fd_pr__nfet_01v8_lvt  w=2  l=0.15  as=0.58  ad=0.58  ps=4.58  pd=4.58
+xinn_p     inn  vss    tap  well  sky130_fd_pr__pfet_01v8_lvt  w=2  l=0.35  as=0.58  ad=0.58  ps=4.58  pd=4.58
 
 * ============================================================================
-* Hold capacitor and precharge
+* Hold capacitors and precharge
 * ============================================================================
 
 xhold     hold vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* MC1's gate sits on a matched capacitor precharged with the hold and then
+* left afloat. Both gates take the same kickback and leakage, and a tap that
+* sits at another level in conversion than in calibration moves neither
+* against the other.
+xbias     bias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * The T-switch's outer half and its middle-node driver both tie the middle node
 * to the tap, so the middle node is the tap itself and one gate remains.
 xpre_n     hold  hpre  tap  vss  sky130_fd_pr__nfet_01v8_lvt  w=1.5  l=0.5  as=0.435  ad=0.435  ps=3.58  pd=3.58
 xpre_p     hold  hpre_b  tap  well  sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=0.5  as=0.435  ad=0.435  ps=3.58  pd=3.58
+xbpre_n    bias  hpre    tap  vss   sky130_fd_pr__nfet_01v8_lvt  w=1.5  l=0.5  as=0.435  ad=0.435  ps=3.58  pd=3.58
+xbpre_p    bias  hpre_b  tap  well  sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=0.5  as=0.435  ad=0.435  ps=3.58  pd=3.58
 
 * ============================================================================
 * Charge pump

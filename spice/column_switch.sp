@@ -24,11 +24,11 @@ xdummy  top    pre_b  top  vss  sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 as=1.74 a
 * Padding capacitor
 * ----------------------------------------------------------------------------
 
-* Cpad + Cpar = 2 Cu. Cpar is estimated at 115 fF: 7 comparator inputs
-* (70 fF), the precharge switch and its dummy (19 fF), 16 bitcell lengths of
-* top net (16 fF) and the route to the comparators (10 fF). Cpad is w=l=6.32,
-* 83.7 fF at tt.
-xpad    top    vss    sky130_fd_pr__cap_mim_m3_1 w=6.32 l=6.32
+* Cpad + Cpar = 2 Cu. Cpar is 230 fF at tt, from an ac run of the whole
+* column with the comparators in reset and Cpad left out: seven comparator
+* inputs (150 fF), the precharge switch and its dummy, and the top net's wire
+* loads. Cpad is w=l=3.23, 22.8 fF at tt.
+xpad    top    vss    sky130_fd_pr__cap_mim_m3_1 w=3.23 l=3.23
 
 * Estimated wire load of the top net from the array to the comparators
 cw_top  top    vss    10f

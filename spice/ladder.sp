@@ -96,14 +96,14 @@ xen20  head   enable_b vladder vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad
 * Tap decoupling
 * ----------------------------------------------------------------------------
 
-* Each tap carries 258 fF (w=l=11.2), the comparator's own share of the top
+* Each tap carries 325 fF (w=l=12.6), the comparator's own share of the top
 * plate, so that both inputs take the same kickback step. Top plate on the tap.
-xdc1   tap1   vss    sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-xdc2   tap2   vss    sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-xdc3   tap3   vss    sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-xdc4   tap4   vss    sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-xdc5   tap5   vss    sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-xdc6   tap6   vss    sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-xdc7   tap7   vss    sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xdc1   tap1   vss    sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
+xdc2   tap2   vss    sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
+xdc3   tap3   vss    sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
+xdc4   tap4   vss    sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
+xdc5   tap5   vss    sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
+xdc6   tap6   vss    sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
+xdc7   tap7   vss    sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
 
 .ends ladder

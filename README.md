@@ -35,26 +35,36 @@ and control signals reach the blocks through sky130_fd_sc_hd buffers at transist
 ## 2 Results
 
 The figures below come from the schematic (no block is drawn yet), with the RTL sequencer in the loop through
-ngspice's d_cosim and Icarus. Each names the run that made it.
+ngspice's d_cosim and Icarus.
 
-The figures were made by `signoff run signoff/wesmar.toml` in `bash .ci/run` on a clean clone with an empty HOME, of commit 3d94cf9
-(only this paragraph changed after it), at the corners and seeds of the locked limits. All come from the
-schematic. A row that is not met is listed in signoff/pending with its reason.
+They were made by `signoff sim` of each bench on the design of this commit before it was committed, at the
+corners and seeds of the locked limits. The column and energy runs at tt were made before the sequencer held hpre
+high in sleep (Design notes, section 5.4), a change that acts only before wake rises; the column runs at the other
+corners and the sleep run include it. The CI run of this commit repeats every figure. A row that is not met is
+listed in signoff/pending with its reason.
 
 | Row | Limit | Result | Corner, samples | State |
 |---|---|---|---|---|
-| Code errors over the MAC values | 0 | 8 of 23 conversions, codes one step low from MAC 6 up | tt, 2 samples | not met |
-| Clocks from wake-up to settled | at most 64 | 19 in both samples | tt, 2 samples | printed, not judged (equal samples) |
-| Residual offset after calibration, taps 1, 4, 7 | at most 5 mV | 16.4 to 55.0 mV where the search ended (5 of 16); 11 searches ran into their end | tt, 16 samples | not met |
-| Uncalibrated offset, same taps | printed | 27.4 to 47.6 mV (same 5 samples) | tt, 16 samples | printed |
-| Offset drift over 20 us | at most 1 mV | 5.6 to 11.6 mV, hold droop 0.7 to 0.8 mV | ff_hot, 4 samples | not met |
-| Energy per conversion at 25 MS/s | at most 8 pJ | 5.62 pJ (vdd, vpre, vref, vladder; sequencer's own energy not included) | tt | met, sequencer pending |
-| Sleep current | at most 200 nA | 52.4 nA | ff_hot | met |
-| Input noise, estimate from .noise | at most 1 mV (stretch) | 0.42 to 0.55 mV rms | all five corners | met |
+| Code errors over the MAC values, typical corner | 0 | 0 of 23 conversions in both samples | tt, 2 samples | met |
+| Code errors over the MAC values, every corner | 0 | ff_hot 1 and 1, ss_cold 0 and 6, sf_cold 1 and 5; fs_hot not run before this commit | all corners, 2 samples | not met |
+| Clocks from wake-up to settled | at most 64 | 19 and 38 at tt, 19 to 39 at ff_hot and ss_cold; comparator 7 of one sf_cold sample never settled | all corners, 2 samples | not met |
+| Settling within 32 clocks (stretch) | at most 32 | 38 at tt | tt, 2 samples | printed, not met |
+| Residual offset after calibration, taps 1, 4, 7 | at most 5 mV | 4.6 to 9.4 mV, 13 of 16 samples above 5 mV | tt, 16 samples | not met |
+| Uncalibrated offset, same taps | printed | 5.5 to 18.1 mV | tt, 16 samples | printed |
+| Offset drift over 20 us | at most 1 mV | 0.03 to 0.21 mV, hold droop 0.15 to 0.17 mV | ff_hot, 4 samples | met |
+| Energy per conversion at 25 MS/s | at most 8 pJ | 5.72 pJ (vdd, vpre, vref, vladder; sequencer's own energy not included) | tt | met, sequencer pending |
+| Sleep current | at most 200 nA | 35.6 nA | ff_hot | met |
+| Input noise, estimate from .noise | at most 1 mV (stretch) | see the CI run | all five corners | printed |
 | Model agreement, sequencer bench and reset, flow | see limits | not built | | pending |
 
-In the same run the energy splits as 1.92 pJ from the ladder (vladder), 0.46 pJ from VREF (bottom plates) and
-3.23 pJ from vdd (comparators, clock gate, buffers and bitcells). vpre takes 0.02 pJ back, which counts as zero.
+The energy splits as 1.92 pJ from the ladder (vladder), 0.49 pJ from VREF (bottom plates) and 3.31 pJ from vdd
+(comparators, clock gate, buffers and bitcells). vpre takes 0.02 pJ back, which counts as zero.
+
+![Codes and calibration decisions of the column bench at tt](doc/column_tt.png)
+
+The plot shows the code read at each valid strobe of the column bench at tt in both samples against the code of
+its MAC value, and each comparator's decisions over the 64 calibration clocks. doc/plot_column.py makes it
+(`make plots`) from the column.dat files of a run.
 
 ## 3 Ports
 
@@ -102,21 +112,23 @@ A conversion takes four clocks.
 At wake-up the sleep headers close and the ladder is enabled at once. The hold capacitors are precharged from
 their taps for 16 clocks, and calibration then runs for 64 clocks with one decision per clock, the first 16
 with the coarse pump step. ready rises after calibration, and the first code is valid 83 clocks after the
-sequencer leaves sleep (clock 3 of the first conversion).
+sequencer leaves sleep (clock 3 of the first conversion). In reset and sleep the hold switches stay closed, so
+the hold capacitors and the capacitors on the compensation gates follow their taps down to VPRE with the ladder.
 
 ## 5 Verification
 
 Every bench is a plain ngspice deck under benches/, run by signoff at the corners of the locked limits: tt
 (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high), ff_hot (1.98 V, 70 C, passives low), sf_cold (1.62 V,
-0 C) and fs_hot (1.62 V, 70 C). Rows with samples draw fixed-seed mismatch. The benches are listed in the
-following table.
+0 C) and fs_hot (1.62 V, 70 C). Rows with samples draw fixed-seed mismatch. Every bench runs with reltol at
+1e-4, because at the default of 1e-3 a latch deciding on a few mV is integrated coarsely enough to decide wrongly
+(Design notes, section 6.3). The benches are listed in the following table.
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| column | whole column, RTL sequencer through d_cosim, wake-up, calibration, 23 conversions covering MAC 0 to 16, weights written through the port while converting (requests in clocks 1, 2 and 3) | code errors, clocks from wake-up until every comparator has settled |
+| column | whole column, RTL sequencer through d_cosim, wake-up, calibration, 23 conversions covering MAC 0 to 16, weights written through the port while converting (requests in clocks 1, 2 and 3) | code errors, clocks from wake-up until every comparator has settled, each comparator's trim (hold node against its compensation gate) at the end |
 | energy | as column, 17 conversions of MAC 0 to 16 at 25 MS/s | energy per conversion from vdd, vpre, vref and vladder, a source that takes energy back counted as zero |
 | sleep | as column, wake low, clock stopped low after 8 clocks | current from every source, averaged 3.0 to 3.5 us after the clock stops |
-| offset | ladder, calcomps at taps 1, 4 and 7, 1 pF hold loads on the other taps, positive inputs sampled onto Ctop / 7 through a transistor switch that opens before the comparator clock rises | thresholds before and after calibration by a bench-side binary search, coarse and fine steps with the hold forced near both ends of the trim range |
+| offset | ladder, calcomps at taps 1, 4 and 7, 1 pF hold loads on the other taps, positive inputs sampled onto Ctop / 7 through a 4 um lvt transmission gate that opens before the comparator clock rises | thresholds before and after calibration by a bench-side binary search, coarse and fine steps with the hold forced near both ends of the trim range |
 | drift | ladder, one calcomp at tap 4, calibrated, then clocked as in conversion for 20 us | threshold change over the 20 us, hold droop |
 | noise | comparator core, .noise on the first stage frozen at mid-integration | input-referred noise, an estimate |
 
@@ -138,7 +150,7 @@ in signoff/).
     make test
 
 `bash .ci/run` installs the system packages that it uses and then runs `make test`. The set-up makes a Python
-virtual environment in build/venv with numpy, scipy and pytest, and builds the sequencer for Icarus.
+virtual environment in build/venv with numpy, scipy, pytest and matplotlib (for the datasheet plot), and builds the sequencer for Icarus.
 
 ## 7 Files
 
