@@ -37,34 +37,36 @@ and control signals reach the blocks through sky130_fd_sc_hd buffers at transist
 The figures below come from the schematic (no block is drawn yet), with the RTL sequencer in the loop through
 ngspice's d_cosim and Icarus.
 
-They were made by `signoff sim` of each bench on the design of this commit before it was committed, at the
-corners and seeds of the locked limits. The column and energy runs at tt were made before the sequencer held hpre
-high in sleep (Design notes, section 5.4), a change that acts only before wake rises; the column runs at the other
-corners and the sleep run include it. The CI run of this commit repeats every figure. A row that is not met is
-listed in signoff/pending with its reason.
+The figures at tt, and those of the offset, drift, energy, sleep and noise rows, were made by `signoff run
+signoff/wesmar.toml` in `bash .ci/run` on a clean clone with an empty HOME, of commit 20ac2f4, at the corners and
+seeds of the locked limits. That run finished its spec check and was stopped in its planted-fault check, because
+two pending rows had nothing left under them; the next commit changes only signoff/pending, this section and the
+plot. signoff run judges the sampled column rows at tt alone. The figures at the other corners come from
+`signoff sim signoff/wesmar.toml column --corner C` on the same design before it was committed. A row that is not
+met is listed in signoff/pending with its reason.
 
 | Row | Limit | Result | Corner, samples | State |
 |---|---|---|---|---|
 | Code errors over the MAC values, typical corner | 0 | 0 of 23 conversions in both samples | tt, 2 samples | met |
-| Code errors over the MAC values, every corner | 0 | ff_hot 1 and 1, ss_cold 0 and 6, sf_cold 1 and 5; fs_hot not run before this commit | all corners, 2 samples | not met |
-| Clocks from wake-up to settled | at most 64 | 19 and 38 at tt, 19 to 39 at ff_hot and ss_cold; comparator 7 of one sf_cold sample never settled | all corners, 2 samples | not met |
-| Settling within 32 clocks (stretch) | at most 32 | 38 at tt | tt, 2 samples | printed, not met |
-| Residual offset after calibration, taps 1, 4, 7 | at most 5 mV | 4.6 to 9.4 mV, 13 of 16 samples above 5 mV | tt, 16 samples | not met |
-| Uncalibrated offset, same taps | printed | 5.5 to 18.1 mV | tt, 16 samples | printed |
-| Offset drift over 20 us | at most 1 mV | 0.03 to 0.21 mV, hold droop 0.15 to 0.17 mV | ff_hot, 4 samples | met |
+| Code errors over the MAC values, every corner | 0 | 0 and 0 at tt (CI run); ff_hot 1 and 1, ss_cold 0 and 6, sf_cold 1 and 5, fs_hot 0 and 0 (signoff sim) | all corners, 2 samples | met at tt, not met at three corners |
+| Clocks from wake-up to settled | at most 64 | 19 and 39 at tt (CI run); 19 to 39 at ff_hot, ss_cold and fs_hot, comparator 7 of one sf_cold sample never settled (signoff sim) | all corners, 2 samples | met at tt, not met at sf_cold |
+| Settling within 32 clocks (stretch) | at most 32 | 39 at tt | tt, 2 samples | printed, not met |
+| Residual offset after calibration, taps 1, 4, 7 | at most 5 mV | 4.59 to 9.36 mV, 13 of 16 samples above 5 mV | tt, 16 samples | not met |
+| Uncalibrated offset, same taps | printed | 5.49 to 18.09 mV | tt, 16 samples | printed |
+| Offset drift over 20 us | at most 1 mV | 0.027 to 0.208 mV, hold droop 0.154 to 0.168 mV | ff_hot, 4 samples | met |
 | Energy per conversion at 25 MS/s | at most 8 pJ | 5.72 pJ (vdd, vpre, vref, vladder; sequencer's own energy not included) | tt | met, sequencer pending |
 | Sleep current | at most 200 nA | 35.6 nA | ff_hot | met |
-| Input noise, estimate from .noise | at most 1 mV (stretch) | see the CI run | all five corners | printed |
+| Input noise, estimate from .noise | at most 1 mV (stretch) | 0.42 to 0.55 mV rms | all five corners | met |
 | Model agreement, sequencer bench and reset, flow | see limits | not built | | pending |
 
-The energy splits as 1.92 pJ from the ladder (vladder), 0.49 pJ from VREF (bottom plates) and 3.31 pJ from vdd
-(comparators, clock gate, buffers and bitcells). vpre takes 0.02 pJ back, which counts as zero.
+In the same CI run the energy splits as 1.92 pJ from the ladder (vladder), 0.49 pJ from VREF (bottom plates) and
+3.31 pJ from vdd (comparators, clock gate, buffers and bitcells). vpre takes 0.02 pJ back, which counts as zero.
 
 ![Codes and calibration decisions of the column bench at tt](doc/column_tt.png)
 
-The plot shows the code read at each valid strobe of the column bench at tt in both samples against the code of
-its MAC value, and each comparator's decisions over the 64 calibration clocks. doc/plot_column.py makes it
-(`make plots`) from the column.dat files of a run.
+The plot shows the code read at each valid strobe of the column bench at tt in both samples of the same CI run
+against the code of its MAC value, and each comparator's decisions over the 64 calibration clocks (schematic).
+doc/plot_column.py makes it (`make plots`) from the column.dat files of a run.
 
 ## 3 Ports
 
