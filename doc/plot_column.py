@@ -26,7 +26,7 @@ CALIBRATION_CLOCKS = 64
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Datasheet plot of the column bench: codes and calibration decisions.")
     parser.add_argument("data", nargs="+", help="column.dat of each sample")
     parser.add_argument("--expected", default="benches/column_expected.txt")
     parser.add_argument("--vdd", type=float, default=1.8)
