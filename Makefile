@@ -8,7 +8,7 @@ PYTHON  := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl cosim_smoke stimulus column plots test pytest signoff clean
+.PHONY: all setup rtl cosim_smoke stimulus layout layout-plot column plots test pytest signoff crossings clean
 
 all: rtl
 
@@ -47,6 +47,16 @@ stimulus: setup
 	$(PYTHON) benches/stimulus.py
 
 # ============================================================================
+# Layout
+# ============================================================================
+
+layout: setup
+	$(PYTHON) layout/calcomp.py
+
+layout-plot: layout
+	$(PYTHON) doc/plot_layout.py build/gds/calcomp.gds --out doc/calcomp_layout.png
+
+# ============================================================================
 # Main job and tests
 # ============================================================================
 
@@ -64,7 +74,7 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	@echo "---- signoff/pending ----"; cat signoff/pending; echo "-------------------------"
 	@for config in $(CONFIGS); do \
 	    start=$$(date +%s); \
@@ -72,6 +82,55 @@ signoff: setup
 	    echo "wall time of $$config: $$(( $$(date +%s) - start )) s"; \
 	    [ $$status -eq 0 ] || exit $$status; \
 	done
+
+# ============================================================================
+# Crossings of the ranges
+# ============================================================================
+
+# Every bench of crossings/crossings.toml once at each of its corners, four
+# runs at a time, outside CI. Each run has its own --out folder, because
+# signoff sim refuses a folder that another run is using. A run that fails or
+# lacks one of the figures listed here fails the target, and so does a deck or
+# circuit that changed while the runs were going. Figures are read from each
+# run's log, because signoff sim shortens its own summary line.
+CROSSINGS        := crossings/crossings.toml
+CROSSING_FIGURES := steps:coarse_trim_step_min_mv,coarse_trim_step_max_mv,fine_trim_step_min_mv,fine_trim_step_max_mv,trim_reach_mv \
+                    noise:input_noise_mv flip:decision_changes margin:margin_mv,gain,weight15_v calcomp_delay:decision_ns
+
+crossings:
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@md5sum spice/*.sp benches/*.sp benches/*.inc $(CROSSINGS) > build/crossings/sources.md5
+	@python3 -c 'import tomllib; c = tomllib.load(open("$(CROSSINGS)", "rb")); print("\n".join(b["name"] + " " + k["name"] for b in c["bench"] for k in c["corner"]))' \
+	    > build/crossings/runs.txt
+	@start=$$(date +%s); echo "started $$(date -u '+%Y-%m-%d %H:%M UTC'), $$(wc -l < build/crossings/runs.txt) runs"; \
+	xargs -P 4 -L 1 sh -c 'signoff sim $(CROSSINGS) $$0 --corner $$1 --out build/crossings/$${0}_$${1} \
+	    > build/crossings/$${0}_$${1}.log 2>&1; echo $$? > build/crossings/$${0}_$${1}.rc' < build/crossings/runs.txt; \
+	echo "wall time of the crossings: $$(( $$(date +%s) - start )) s"
+
+	@# Figures, one row each, with a column for each corner
+	@failed=0; \
+	md5sum --quiet -c build/crossings/sources.md5 || { echo "sources changed during the runs" >&2; failed=1; }; \
+	while read bench corner; do \
+	    run=build/crossings/$${bench}_$${corner}; \
+	    figures=$$(printf '%s\n' $(CROSSING_FIGURES) | sed -n "s/^$$bench://p" | tr , ' '); \
+	    [ -n "$$figures" ] || { echo "no figures listed for $$bench" >&2; failed=1; }; \
+	    [ "$$(cat $$run.rc 2>/dev/null)" = 0 ] || { echo "$$bench at $$corner failed, see $$run.log" >&2; failed=1; }; \
+	    for figure in $$figures; do \
+	        value=$$(sed -n "s/^$$figure *= *\([^ ]*\).*/\1/p" $$run/spec/$$bench/$$corner/run.log 2>/dev/null | tail -n 1); \
+	        case "$$value" in \
+	            ''|*[!-0-9.e+]*) echo "$$bench at $$corner printed no $$figure" >&2; failed=1; value=missing ;; \
+	        esac; \
+	        echo "$$bench.$$figure $$corner $$value" >> build/crossings/figures.txt; \
+	    done; \
+	done < build/crossings/runs.txt; \
+	awk '{ if (!($$1 in row)) { row[$$1] = 1; rows[++rowcount] = $$1 } \
+	       if (!($$2 in column)) { column[$$2] = 1; columns[++columncount] = $$2 } \
+	       value[$$1, $$2] = ($$3 == "missing") ? $$3 : sprintf("%.4g", $$3) } \
+	     END { printf "figure"; for (j = 1; j <= columncount; j++) printf " %s", columns[j]; print ""; \
+	           for (i = 1; i <= rowcount; i++) { printf "%s", rows[i]; \
+	               for (j = 1; j <= columncount; j++) printf " %s", value[rows[i], columns[j]]; print "" } }' \
+	    build/crossings/figures.txt | column -t; \
+	exit $$failed
 
 clean:
 	rm -rf build

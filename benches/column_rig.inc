@@ -6,11 +6,9 @@
 * Supplies and references
 * ============================================================================
 
-* vladder is a second VREF source stacked on vpre, so the ladder's energy is counted at VREF.
 vvdd      vdd      0    {vdd}
-vvpre     vpre     0    {vpre}
-vvref     vref     0    {vref}
-vvladder  vladder  vpre {vref}
+
+.include references.inc
 
 * ============================================================================
 * User inputs through a 1 kOhm source impedance

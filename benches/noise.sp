@@ -13,6 +13,9 @@ Wesmar noise bench: input noise of the comparator, estimated from .noise
 
 .include ../spice/comparator.sp
 
+* KLU, which the other benches use, has no noise analysis
+.options sparse
+
 .param tap={vpre + 7.5 * vref / 18}
 .param frozen={vdd - 0.225}
 .csparam half={vdd / 2}

@@ -99,12 +99,16 @@ def column():
         macs.append(stimulus.rows(conversion(index), ones[:mac] + extra))
         index += 1
 
-    # Writes that set rows 5 and 10, requested in clock 1 and clock 2 of a conversion
+    # Writes that set rows 5 and 10 while their inputs are high, requested in
+    # clock 1 and clock 2 of a conversion. Each must leave the code of its own
+    # conversion alone and raise that of the next one by one.
+    macs.append(stimulus.rows(conversion(index), ones[:7] + [5]))
     stimulus.write(5, 1, conversion(index) + 1, 5)
+    macs.append(stimulus.rows(conversion(index + 1), ones[:7] + [5]))
+    macs.append(stimulus.rows(conversion(index + 2), ones[:8] + [5, 10]))
     stimulus.write(10, 1, conversion(index + 2) + 2, 5)
-    for _ in range(4):
-        macs.append(stimulus.rows(conversion(index), ones[:7]))
-        index += 1
+    macs.append(stimulus.rows(conversion(index + 3), ones[:8] + [5, 10]))
+    index += 4
     everything = list(range(ROWS))
     macs.append(stimulus.rows(conversion(index), everything[:15]))
     macs.append(stimulus.rows(conversion(index + 1), everything))
@@ -131,11 +135,16 @@ def energy():
     for mac in range(17):
         stimulus.rows(conversion(mac), list(range(mac)))
     begin, end = rising(conversion(0)), rising(conversion(17))
+
+    # The pulse source takes back on each falling edge most of what it stored
+    # on the rising one, which a clock driver would dump to ground instead. The
+    # clock is therefore counted as the charge that it delivers, drawn from vdd.
     lines = [f".param tstop={end + 2e-9:.4e}",
              f".meas tran e_vdd integ par('-v(vdd)*i(vvdd)') from={begin:.4e} to={end:.4e}",
-             f".meas tran e_vpre integ par('-v(vpre)*i(vvpre)') from={begin:.4e} to={end:.4e}",
-             f".meas tran e_vref integ par('-v(vref)*i(vvref)') from={begin:.4e} to={end:.4e}",
-             f".meas tran e_vladder integ par('-(v(vladder)-v(vpre))*i(vvladder)') from={begin:.4e} to={end:.4e}",
+             f".meas tran e_vpre integ par('-v(vpre_src)*i(vvpre)') from={begin:.4e} to={end:.4e}",
+             f".meas tran e_vref integ par('-v(vref_src)*i(vvref)') from={begin:.4e} to={end:.4e}",
+             f".meas tran e_vladder integ par('-(v(vladder_src)-v(vpre_src))*i(vvladder)') from={begin:.4e} to={end:.4e}",
+             f".meas tran e_vclk integ par('-v(vdd)*min(i(vclk),0)') from={begin:.4e} to={end:.4e}",
              ".meas tran conversions param='17'"]
     stimulus.include("benches/energy_stimulus.inc", lines)
 

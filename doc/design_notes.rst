@@ -54,6 +54,29 @@ named.
     bench at tt. The tap decoupling and the share capacitors of the offset
     and drift benches follow Ctop / 7 (12.6 um square, 325 fF).
 
+2.5 Gain moved with the MIM corner
+    The margin bench read 16.75 mV at ff_hot and 16.79 mV at ss_cold against
+    its 17.8 mV row (signoff sim, schematic). About 235 fF of the top plate
+    (comparator inputs, precharge switch and dummy, wires) does not follow
+    the MIM corner. With a 7.8 um Cu that was 10 % of the plate, so the gain
+    read 0.874 at ff_hot and 0.900 at ss_cold against 0.887 at tt, and the
+    MAC 14 level moved 11.5 mV against tap 7. A 9.6 um Cu with Cpad
+    re-trimmed brought the move to 7.5 mV and the margin to at least
+    19.08 mV at every corner (margin bench, signoff sim). The 4/4 um input
+    switches of note 4.15 then added about 95 fF to the top plate (the margin
+    bench at tt read a gain of 0.8649 and a margin of 9.0 mV), so Cu is now
+    11.1 um square (254.9 fF at tt), the driver 16 um and Cpad 9.3 um square
+    (180.1 fF), which keeps the non-MIM share near 7 %. The copies of the
+    tap and the benches' top-plate shares follow Ctop / 7 (655 fF).
+
+2.6 Taps pulled low with the holds on the ladder
+    With hpre high in the margin bench, each tap carries its comparator's
+    hold and MC1 capacitors, and the top plate's swing, coupled through the
+    comparator, pulled taps 2 and 3 1.3 to 2.4 mV further down at ss_cold.
+    The bench holds hpre low, as in conversion. Even so, taps 2 and 3 sit
+    4 to 5 mV below their operating point at the end of clock 1 at ss_cold,
+    for a reason not yet found.
+
 3 Bitcell
 ---------
 
@@ -152,6 +175,83 @@ named.
     carry the same kickback and leakage and the tap's level no longer enters
     the trim.
 
+4.11 Kickback seen in conversion but not in calibration
+    In conversion the positive input sits on the floating top plate and the
+    negative one on its tap, which the ladder partly resupplies during the
+    decision, while in calibration both inputs sat on the tap. The offset
+    bench at tt (sample 1, tap 1) read inp - inn of -3.5 to -8.6 mV within
+    1.25 ns of the comparator clock in conversion and under 0.4 mV in
+    calibration, and the residual offset sat at +4.6 to +6.7 mV at tap 1
+    (16 samples). Each comparator now samples the tap onto a copy of its own
+    share of the top plate (325 fF) with the top plate's precharge phase, and
+    its negative input sits on that copy, so both inputs float on equal
+    capacitors through the decision. In calibration both inputs sit on such
+    copies (Calibration, input switches).
+
+4.12 Pump moved outside calibration
+    In conversion park stays high, so the direction latch was transparent
+    and the pump plates followed every decision, about 13 fC into the tap
+    0.5 ns after the clock. coarse fell on a rising edge while the pump
+    nodes floated. The direction and coarse latches now open only while the
+    pump nodes are parked in calibration.
+
+4.13 Trim gain collapsed on one side
+    With only the hold node moving, the compensation pair left moderate
+    inversion on the side turned down: its gain fell from 1.1 to 0.03 of the
+    input pair's over +-0.15 V of hold (frozen first stage, tt), and the
+    coarse step read 13 to 22 mV with the hold 30 mV above the tap and
+    under 1 mV with it 125 mV below (offset bench, tt, 16 samples). The pump
+    now moves the hold node and MC1's gate by equal and opposite packets,
+    so the pair's common mode stays on the tap. At 0.3 of the input pair's
+    width the pair still outran the input pair beyond +0.1 V of trim, where
+    the input pair has no current left to answer with (comparator core with
+    ideal inputs, tt: -128 mV at +0.2 V against +43 mV at -0.2 V). At 0.15
+    it gives -37 to +24 mV over +-0.2 V at tap 1 and -28 to +22 mV at tap 7.
+
+4.14 Residual offset at tap 4 stays positive
+    After calibration the threshold at tap 4 sat at +2.8 to +5.2 mV in four
+    samples at tt, where taps 1 and 7 scattered about zero. The copies'
+    sampling gates were suspected: they are now 0.84 um with half-size
+    dummies on the copy side, driven from the other phase, and a copy moves
+    by -0.2 to -0.3 mV when its gate opens (one calcomp in conversion, tt,
+    scratch deck). The tap-4 residual stayed: +0.3 to +4.4 mV at tt (four
+    samples) and +1.9 to +6.2 mV at sf_cold (eight samples, offset bench),
+    so the gates were not its cause. Part of it came from the gate drives of
+    the input switches: the negative input's switch and the cal_b inverter
+    sat on the awake rail, which droops during each decision, while cal came
+    from the supply, so the switches saw a different gate droop in the two
+    modes. Both now sit on the supply, which took one sample at sf_cold from
+    +5.5 to +3.7 mV at tap 4 (scratch copy of the offset bench, sample 3).
+    The rest is not explained.
+
+4.15 Trim acted more strongly in conversion than in calibration
+    In calibration the copies stayed on the tap through their sampling gates
+    during each decision, while in conversion both inputs float. Floating
+    inputs take a kick that grows with the imbalance, so the trim acted about
+    1.2 times as strongly in conversion, and the residual offset at tap 7
+    followed a fifth of the uncalibrated one with the opposite sign (+19.9
+    mV uncalibrated, -4.5 mV after, offset bench, tt). In calibration the
+    copies are now sampled only while the comparator is in reset. The kick
+    also drops tens of mV across the input switches, so the mismatch of the
+    positive input's two switches (top in conversion, copy in calibration)
+    entered the offset: one sample read 6.1 mV at tap 4 after calibration
+    with 2/2 um switches, 2.6 mV with 4/4 um and 2.3 mV with 8/8 um (scratch
+    copies of the offset bench, tt, sample 4). The switches are 4/4 um.
+
+4.16 Latch started after the first stage had emptied
+    At 1.62 V, 0 C and slow nfets the comparator core with ideal inputs had
+    a threshold spread at tap 7 with a sigma of 94 mV (sf_cold) and 57 mV
+    (ss_cold), against 7 mV at tt (8 samples each). Its waveforms showed the
+    first stage falling from 1.62 V to 0.6 V within 0.4 ns and the latch's
+    sources held below ground until then, so the latch decided on the few mV
+    of difference left. Standard-Vt feed devices only conduct once the first
+    stage has fallen by their threshold. hvt feeds (111 mV), clears on the
+    clock instead of the first-stage nodes (100 mV), weaker clears (91 mV),
+    a weaker tail (107 and 115 mV, and tap 1 stopped deciding at L = 3 um)
+    and stronger latch keepers (96 mV) did not help. The feeds are now lvt
+    (2/0.35 um): sigma 7 mV at sf_cold, 5.6 mV at ss_cold, 6 mV at tt, fs_hot
+    and ff_hot, and every threshold within 14 mV.
+
 5 Sequencer
 -----------
 
@@ -235,4 +335,128 @@ named.
     part of the one before and the search followed its own history. The
     gate is now 4 um lvt (1.2 kOhm there, 0.4 ns), in the offset and drift
     benches alike.
+
+
+6.5 Benches three to four times faster
+    The d_cosim sequencer and its bridges make ngspice tighten trtol from 7
+    to 1 for the whole circuit, and Sparse 1.3 is the default solver. The
+    sign-off configuration now selects KLU and sets xtrtol back to 7, which
+    ran the column bench 3.8 times faster with the same codes. KLU has no
+    noise analysis, so the noise bench selects Sparse again and gave the
+    same 0.472 mV at tt with either setting.
+
+6.6 KLU stopped on a floating pump node
+    With the second pump the offset bench at tt stopped at 325 ns with
+    "timestep too small" at a pump gate while both switches of a pump node
+    were open. The same deck ran through with Sparse, and with KLU once
+    rshunt = 1e15 gave every node a 1 fS path to ground. That path moves a
+    1 pF hold node by 0.03 mV in 20 us, and hold and bias alike.
+
+6.7 Offset bench sampled the copies during the decision
+    The bench's sampling window opened 3 ns after the clock edge, while the
+    comparator was still deciding, so each copy of the tap was reconnected
+    before the reset kick and kept part of it. The residual offset then read
+    +16 to +18 mV at taps 4 and 7 in four samples at tt. The window now
+    opens 0.5 ns after the clock falls, as the column's precharge phase
+    does, in the offset, step and drift benches.
+
+6.8 Uncalibrated search on a copy that had not settled
+    The uncalibrated search ran over clocks 2 to 13 with cal low, as the
+    first cut did, so the copies were refreshed only in the sampling window
+    and still lagged their taps: tap 7 read -25.0 mV in four samples that
+    differed by 0.1 mV. The benches now hold cal high from the start, as the
+    sequencer does from wake-up, and the uncalibrated search runs after a
+    second hold precharge at the end of the run.
+
+7 Layout
+--------
+
+7.1 Quad dummies counted as devices
+    Dummies sharing diffusion with the quads' drains stayed in netgen's
+    count: nfet_01v8_lvt 17 in the layout against 15 in the schematic
+    (signoff run of the calcomp configuration, drc and lvs). Each dummy now
+    sits on its own diffusion with every terminal on the body net, which
+    netgen drops.
+
+7.2 Hold moved by the clock track
+    In the first extraction, hold jumped 16 mV at each rising clock edge
+    while bias did not, because its long track ran beside the clock's (delay
+    bench, tt, extracted). Matched pairs now run between ground tracks, in a
+    channel below the row, and hold and bias track within 1 mV.
+
+7.3 Latch stopped regenerating
+    With the set-reset latch and the ready gate placed among the pump logic,
+    latch_p and latch_n ran side by side over most of the row: 26.5 fF
+    between them and 75 fF each, and both sat near 0.7 V for the whole clock
+    (delay bench, tt, extracted). Every comparator device is now in the core,
+    and the latch nets are a shielded pair.
+
+7.4 Unequal wiring on the first-stage nodes
+    Channel placement gave first_n 26 fF against 19 fF on first_p, and
+    -20 mV still decided positive (delay bench, tt, extracted). The two
+    tracks of a pair now span the same x range, and the two nets carry
+    20.8 fF each, within 0.1 fF.
+
+7.5 Pump nodes on long tracks
+    p_fine and q_fine ran 190 um beside switching nets, because the pump
+    capacitors sat at the far end of the capacitor row. They now sit next to
+    the pump switches, on shielded pairs of 20 to 36 um. p_fine still couples
+    0.8 fF to step_fine_b against 0.43 fF to step_fine, about a third of the
+    fine packet.
+
+7.6 Compensation pair too narrow for a quad
+    At W = 1.2 um, four fingers of 0.3 um fall below the 0.42 um minimum. The
+    quad is drawn as two fingers of 0.6 um, AB left of the axis and BA right.
+
+7.7 Extracted comparator slower than the schematic
+    The row-and-channel layout adds about 11 fF of wiring to each
+    first-stage node, 12 fF to each latch node and 14 fF to decision_b. At
+    -1 mV the extracted cell decided in 2.76, 4.90 and 2.06 ns at tt, ss_cold
+    and ff_hot, against 1.14, 1.91 and 0.87 ns for the schematic (delay
+    bench, before the lvt feeds of note 4.16), and in the offset bench at tt
+    calibration did not converge on it (residual 15.1 to 34.4 mV in two
+    samples, against 1.9 to 3.2 mV on the schematic). Not fixed: the core
+    needs to be placed and wired by hand, close together, before the column
+    can switch to the extracted cell.
+
+7.8 Overdrive inside the cell's own offset
+    At 1 mV the uncalibrated cell decided wrongly at every corner, on the
+    schematic too, so the delay bench read the next clock's decision. The
+    bench now drives 5 mV. A 4.4 kOhm tap divider had let the comparator's
+    switches lift the tap by 1.8 mV; it is now 44 Ohm.
+
+7.9 KLU and rshunt on the extracted netlist
+    With rshunt = 1e15 and KLU, the extracted offset bench stopped with
+    "timestep too small" at 20.6 to 80.6 ns, depending on the layout
+    revision. Sparse with rshunt, or KLU without it, ran through. Not fixed:
+    it must be settled before the column switches to the extracted cell.
+
+6.9 Settling figure stuck at the first calibration clock
+    The rule counted from the first decision of the first good window, and
+    a window of eight with two reversals can open with six steps one way, so
+    every comparator read its first calibration clock (19). The count now
+    ends at the last decision of that window (column bench, tt: 26 and 45
+    clocks on the design of that run).
+
+6.10 Write test could not fail
+    The rows written while converting had their inputs low, so writing early
+    changed no code. Rows 5 and 10 are now written while active, with
+    requests starting in clocks 1 and 2 (column bench, tt: codes 3, 4, 4
+    and 5 as expected in both samples).
+
+6.11 References were ideal sources
+    They now reach the ports through 10 Ohm with 100 pF there. In a copy of
+    the column bench at tt, VREF drooped 4.5 mV at most and was within
+    1.7 uV at the end of clock 1.
+
+6.12 Clock energy left out
+    The energy now counts the charge that the clock source delivers, at vdd,
+    because a pulse source returns its stored energy on each falling edge
+    and its product of voltage and current reads near zero. It adds about
+    0.3 pJ (energy bench, tt).
+
+6.13 Comparisons in nutmeg let
+    In a .control let, < and > are read as file redirection (the log says
+    "1p: No such file or directory"). The benches use lt and gt there; if
+    conditions are not affected.
 

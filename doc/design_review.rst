@@ -149,3 +149,94 @@ The findings are listed in the following table.
        that opens before the comparator clock rises.
      - offset and drift benches
      - open
+   * - R3-1
+     - Kickback differs between conversion and calibration: in conversion the
+       floating top plate supplies all of its input gate's charge and the
+       ladder most of the tap's, and inp - inn reached -3.5 to -8.6 mV within
+       1.25 ns of the comparator clock against under 0.4 mV in calibration.
+     - high
+     - Each comparator samples its tap onto its own copy of Ctop / 7 with the
+       top plate's precharge; in calibration both inputs sit on such copies,
+       sampled while the comparator is in reset. The input switches are
+       4/4 um, because the kick drops tens of mV across them and their
+       mismatch entered the offset (Design notes, sections 4.11 to 4.15).
+     - offset bench at every corner, 16 samples (row offset_residual)
+     - STATE_R31
+   * - R3-2
+     - The trim cannot reach the offset at tap 7 at 1.62 V and the pump has no
+       bound: the parked pump node shares its whole capacitance with the hold,
+       and the step away from the tap vanishes near 0.25 V.
+     - high
+     - The pump moves the hold and MC1's gate by equal and opposite packets
+       around the tap, and the compensation pair is 0.15 of the input pair's
+       width, so its trim stays within a factor of two of its centre gain over
+       +-0.2 V. The latch's feed devices are lvt, which took the threshold
+       spread at tap 7 at 1.62 V, 0 C and slow nfets from about 100 mV sigma
+       to 7 mV (Design notes, sections 4.13 and 4.16).
+     - steps bench at every corner (rows pump_coarse_step_min and _max,
+       pump_fine_step_min and _max, trim_reach printed); offset bench
+     - STATE_R32
+   * - R3-3
+     - The pump moves outside calibration: the direction latch was
+       transparent in conversion and coarse fell while the pump nodes floated.
+     - high
+     - The direction and coarse latches open only while the pump nodes are
+       parked in calibration (Design notes, section 4.12).
+     - column bench, codes at every corner; read from the netlist
+     - STATE_R33
+   * - R3-4
+     - The settle figure cannot show convergence: the rule took the first
+       decision of the first good window, so every comparator read its first
+       calibration clock.
+     - medium
+     - A comparator has settled at the last decision of the first window from
+       which every later window holds two reversals. A pytest case walks one
+       way for twelve decisions and then dithers, with a known answer.
+     - tests/test_decisions.py; column bench (row settle_clocks)
+     - fixed
+   * - R3-5
+     - The gain follows the MIM corner: 230 fF of MOS and wire capacitance on
+       the top plate does not, so MAC 14 moved about 8 mV against tap 7 and
+       ff_hot read it as code 6.
+     - high
+     - Cu is 1.5 times larger (9.6 um square) and Cpad re-trimmed, so the
+       non-MIM share of the top plate fell from 10 % to 7 %. MAC 14 now moves
+       7.5 mV between tt and ff_hot, under the 8 mV budget but not well under.
+     - margin bench at every corner (row top_plate_margin)
+     - STATE_R35
+   * - R3-6
+     - The write test cannot fail: the rows written while converting had
+       x = 0, and the request in clock 3 came after the decision.
+     - medium
+     - An active row is written to its opposite value with the request
+       starting in clock 1, another in clock 2, and the codes of the
+       following conversions expect the new weights.
+     - column bench (MAC 7 to 8 and 9 to 10 around the writes)
+     - fixed
+   * - R3-7
+     - The references are ideal, while VREF delivers about 2 pC within a
+       nanosecond at MAC 16.
+     - medium
+     - Each reference reaches its port through 10 Ohm with 100 pF at the port,
+       stated in the port table, and every bench feeds them so; their energy
+       is counted at the ideal sources.
+     - every bench (benches/references.inc); energy bench
+     - fixed
+   * - R3-8
+     - The drift bench misses its worst case: droop grows with the trim, and
+       the bench ran tap 4 with small trims and no decision changes.
+     - medium
+     - The drift bench forces hold and bias 0.25 V apart, more than
+       calibration leaves for a 25 mV offset, and crosses the threshold in
+       every conversion for 20 us.
+     - drift bench at ff_hot, 4 samples (row offset_drift)
+     - STATE_R38
+   * - R3-9
+     - Documents: drift and energy called met though the specification sets
+       them on the extracted comparator, corner figures from an uncommitted
+       design, clock input left out of the energy.
+     - low
+     - Every figure in the datasheet names its run and netlist; the clock
+       input's charge is counted in the energy.
+     - README, section 2; energy bench
+     - STATE_R39

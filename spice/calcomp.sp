@@ -5,7 +5,7 @@
 .include comparator.sp
 .include calibration.sp
 
-.subckt calcomp top tap clk cal hpre coarse sleep out vdd vss
+.subckt calcomp top tap clk pre cal hpre coarse sleep out vdd vss
 
 * ============================================================================
 * Sleep header
@@ -21,7 +21,7 @@ xdecap    awake vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * ============================================================================
 
 xcore     inp inn bias hold clk decision decision_b ready awake vss vdd comparator
-xtrim     top tap inp inn bias hold decision decision_b ready clk cal hpre coarse awake vss vdd calibration
+xtrim     top tap inp inn bias hold decision decision_b ready clk pre cal hpre coarse awake vss vdd calibration
 
 * ============================================================================
 * Output

@@ -2,28 +2,85 @@
 * calibration.sp  Input switches, hold capacitor and charge pump
 * ----------------------------------------------------------------------------
 
-.subckt calibration top tap inp inn bias hold decision decision_b ready clk cal hpre coarse vdd vss well
+.subckt calibration top tap inp inn bias hold decision decision_b ready clk pre cal hpre coarse vdd vss well
 
 * ============================================================================
-* Input switches
+* Input switches and sampling capacitors
 * ============================================================================
 
-* Every input switch is 2/2 um (lvt), 7.8 kOhm at 0.85 V, ss_cold and 1.62 V
-* (own sweep), 0.3 ns into an input gate. The 4/8 um switches of the first cut
-* put 50 fF on the top plate per comparator and cut the gain to 0.75.
+* In conversion the positive input sits on the floating top plate, which all
+* seven comparators kick at once, and the negative input on its own copy of
+* the tap, sampled with the top plate's precharge and afloat with it. In
+* calibration both inputs sit on such copies. Each input therefore sees a
+* floating Ctop / 7 behind a 4/4 um gate in both modes, and the kickback that
+* calibration nulls is the one that conversion sees. A tap held by the ladder
+* took 4 to 9 mV less kick than the floating top plate.
+
+* Every input switch is 4/4 um (lvt), 3.9 kOhm at 0.85 V, ss_cold and 1.62 V.
+* The kick current of a decision drops tens of mV across these switches, so
+* the mismatch between the positive input's two switches (top in conversion,
+* copy in calibration) entered the offset after calibration: 6.1 mV at tap 4
+* in one sample with 2/2 um switches, 2.6 mV with 4/4 um and 2.3 mV with
+* 8/8 um (offset bench, tt, sample 4). The 4/8 um switches of the first cut
+* put 50 fF on the top plate per comparator and cut the gain to 0.75; a
+* 4/4 um switch adds about 2 fF.
 
 * top in conversion
-xtop_n     inp  cal_b  top  vss   sky130_fd_pr__nfet_01v8_lvt  w=2  l=0.15  as=0.58  ad=0.58  ps=4.58  pd=4.58
-xtop_p     inp  cal    top  well  sky130_fd_pr__pfet_01v8_lvt  w=2  l=0.35  as=0.58  ad=0.58  ps=4.58  pd=4.58
+xtop_n     inp  cal_b  top   vss   sky130_fd_pr__nfet_01v8_lvt  w=4  l=0.15  as=1.16  ad=1.16  ps=8.58  pd=8.58
+xtop_p     inp  cal    top   well  sky130_fd_pr__pfet_01v8_lvt  w=4  l=0.35  as=1.16  ad=1.16  ps=8.58  pd=8.58
 
-* tap in calibration
-xtap_n     inp  cal    tap  vss   sky130_fd_pr__nfet_01v8_lvt  w=2  l=0.15  as=0.58  ad=0.58  ps=4.58  pd=4.58
-xtap_p     inp  cal_b  tap  well  sky130_fd_pr__pfet_01v8_lvt  w=2  l=0.35  as=0.58  ad=0.58  ps=4.58  pd=4.58
+* positive copy of the tap in calibration
+xcal_n     inp  cal    copy_p  vss   sky130_fd_pr__nfet_01v8_lvt  w=4  l=0.15  as=1.16  ad=1.16  ps=8.58  pd=8.58
+xcal_p     inp  cal_b  copy_p  well  sky130_fd_pr__pfet_01v8_lvt  w=4  l=0.35  as=1.16  ad=1.16  ps=8.58  pd=8.58
 
-* Always-on copy on the negative input, so that both inputs see the same
-* resistance and kickback
-xinn_n     inn  vdd    tap  vss   sky130_fd_pr__nfet_01v8_lvt  w=2  l=0.15  as=0.58  ad=0.58  ps=4.58  pd=4.58
-xinn_p     inn  vss    tap  well  sky130_fd_pr__pfet_01v8_lvt  w=2  l=0.35  as=0.58  ad=0.58  ps=4.58  pd=4.58
+* negative copy of the tap, always on
+xinn_n     inn  well   copy_n  vss   sky130_fd_pr__nfet_01v8_lvt  w=4  l=0.15  as=1.16  ad=1.16  ps=8.58  pd=8.58
+xinn_p     inn  vss    copy_n  well  sky130_fd_pr__pfet_01v8_lvt  w=4  l=0.35  as=1.16  ad=1.16  ps=8.58  pd=8.58
+
+* Ctop / 7, matched pair: 655 fF each at tt, for the 4.59 pF top plate
+* (Column switches, padding capacitor)
+xcopy_p    copy_p  vss  sky130_fd_pr__cap_mim_m3_1 w=17.9 l=17.9
+xcopy_n    copy_n  vss  sky130_fd_pr__cap_mim_m3_1 w=17.9 l=17.9
+
+* The copies follow the tap while sampling and float otherwise.
+* The kick of a decision returns at reset, so the sampling switch only
+* restores slow drift and can be small: 0.84 um, about 15 kOhm at ss_cold
+* (10 ns into 655 fF) against 160 ns of hold precharge at wake-up. Half-size
+* dummies on the copies, driven from the other phase, take back the charge
+* that the switch leaves on the copy when it opens. Without them the copy at
+* tap 4 rose by 3 to 5 mV at each release, which read as offset after
+* calibration (offset bench, tt).
+xsmp_pn    copy_p  sample    tap     vss   sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  as=0.244  ad=0.244  ps=2.26  pd=2.26
+xsmp_pp    copy_p  sample_b  tap     well  sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=0.35  as=0.244  ad=0.244  ps=2.26  pd=2.26
+xdum_pn    copy_p  sample_b  copy_p  vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  as=0.122  ad=0.122  ps=1.42  pd=1.42
+xdum_pp    copy_p  sample    copy_p  well  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  as=0.122  ad=0.122  ps=1.42  pd=1.42
+xsmp_nn    copy_n  sample    tap     vss   sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  as=0.244  ad=0.244  ps=2.26  pd=2.26
+xsmp_np    copy_n  sample_b  tap     well  sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=0.35  as=0.244  ad=0.244  ps=2.26  pd=2.26
+xdum_nn    copy_n  sample_b  copy_n  vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  as=0.122  ad=0.122  ps=1.42  pd=1.42
+xdum_np    copy_n  sample    copy_n  well  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  as=0.122  ad=0.122  ps=1.42  pd=1.42
+
+* hpre, high in reset and sleep, also ties the copies to the tap. In sleep the
+* awake rail is down, sample_b sits near it, and the copies would otherwise
+* drain into vpre through half-open switches for microseconds.
+xsmp_ph    copy_p  hpre  tap  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  as=0.122  ad=0.122  ps=1.42  pd=1.42
+xsmp_nh    copy_n  hpre  tap  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  as=0.122  ad=0.122  ps=1.42  pd=1.42
+
+* sample = or(pre, and(cal, not clk)). In calibration the copies are sampled
+* while the comparator is in reset and float through each decision, as both
+* inputs do in conversion. Copies held on the tap through the decision saw a
+* softer kick than the floating top plate, so a trim nulled in calibration
+* acted 1.2 times as strongly in conversion, and the residual offset at tap 7
+* followed a fifth of the uncalibrated one (offset bench, tt, four samples).
+xclki_p    clk_b     clk       vdd      well  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  as=0.244  ad=0.244  ps=2.52  pd=2.52
+xclki_n    clk_b     clk       vss      vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  as=0.122  ad=0.122  ps=1.42  pd=1.42
+xsmp_p1    smp_mid   pre       vdd      well  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  as=0.244  ad=0.244  ps=2.52  pd=2.52
+xsmp_p2    sample_b  cal       smp_mid  well  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  as=0.244  ad=0.244  ps=2.52  pd=2.52
+xsmp_p3    sample_b  clk_b     smp_mid  well  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  as=0.244  ad=0.244  ps=2.52  pd=2.52
+xsmp_n1    sample_b  pre       vss      vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  as=0.122  ad=0.122  ps=1.42  pd=1.42
+xsmp_n2    sample_b  cal       smp_low  vss   sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  as=0.244  ad=0.244  ps=2.52  pd=2.52
+xsmp_n3    smp_low   clk_b     vss      vss   sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  as=0.244  ad=0.244  ps=2.52  pd=2.52
+xsmpi_p    sample    sample_b  vdd      well  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  as=0.244  ad=0.244  ps=2.52  pd=2.52
+xsmpi_n    sample    sample_b  vss      vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  as=0.122  ad=0.122  ps=1.42  pd=1.42
 
 * ============================================================================
 * Hold capacitors and precharge
@@ -48,9 +105,17 @@ xbpre_p    bias  hpre_b  tap  well  sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=0.5  a
 * Charge pump
 * ============================================================================
 
-* Each pump node is parked on the tap, then moved onto the hold node while its
-* plate swings by one supply, so the packet does not depend on the hold voltage
-* to first order.
+* Each decision moves the hold node and MC1's gate (bias) by equal and opposite
+* packets, so the pair's common mode stays on the tap and only their
+* difference trims. A pair driven from one side changed its gain from 1.1 to
+* 0.03 of the input pair's over +-0.15 V of hold (frozen first stage at tt):
+* the side turned down leaves moderate inversion. Driven both ways it stays
+* within 25 % over +-0.2 V of difference, at every tap.
+
+* Each pump node is parked on the tap, then moved onto its node while its
+* plate swings by one supply. The node's whole capacitance also shares with
+* the hold or bias, which pulls the difference back towards zero by about
+* 8.5 fF times the difference per fine step, 37 % of the packet at 0.2 V.
 
 * Fine step
 * The fine packet is the difference of two plates swung in opposite directions,
@@ -62,6 +127,14 @@ xfmove_p   hold  move_b  p_fine  well  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.
 xfpark_n   tap  park  p_fine  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42  pd=1.42
 xfpark_p   tap  park_b  p_fine  well  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42  pd=1.42
 
+* Fine step into bias, plates swapped
+xqfine    q_fine step_fine_b sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25
+xqfine_b  q_fine step_fine   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xqfmove_n  bias  move  q_fine  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42  pd=1.42
+xqfmove_p  bias  move_b  q_fine  well  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42  pd=1.42
+xqfpark_n  tap  park  q_fine  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42  pd=1.42
+xqfpark_p  tap  park_b  q_fine  well  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42  pd=1.42
+
 * Coarse step
 xcoarse   p_coarse step_coarse sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xcmove_n   hold  move_coarse  p_coarse  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42  pd=1.42
@@ -69,12 +142,23 @@ xcmove_p   hold  move_coarse_b  p_coarse  well  sky130_fd_pr__pfet_01v8_lvt  w=0
 xcpark_n   tap  park  p_coarse  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42  pd=1.42
 xcpark_p   tap  park_b  p_coarse  well  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42  pd=1.42
 
+* Coarse step into bias, plate inverted
+xqcoarse  q_coarse step_coarse_b sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xqcmove_n  bias  move_coarse  q_coarse  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42  pd=1.42
+xqcmove_p  bias  move_coarse_b  q_coarse  well  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42  pd=1.42
+xqcpark_n  tap  park  q_coarse  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42  pd=1.42
+xqcpark_p  tap  park_b  q_coarse  well  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42  pd=1.42
+
 * ============================================================================
 * Pump timing
 * ============================================================================
 
-* Mode inverters
-xcali_p cal_b cal vdd well sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.52 pd=2.52
+* Mode inverters. cal_b drives input switches, so its inverter sits on the
+* supply itself, as do cal and the gate of the negative input's switch: the
+* awake rail droops during each decision, and a switch gate on it in one mode
+* only left 1.9 mV more offset at tap 4 after calibration (offset bench,
+* sf_cold, sample 3).
+xcali_p cal_b cal well well sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.52 pd=2.52
 xcali_n cal_b cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xhpri_p hpre_b hpre vdd well sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.52 pd=2.52
 xhpri_n hpre_b hpre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
@@ -128,27 +212,51 @@ xswr_p2 swing_b swing swr_mid well sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24
 xswr_n1 swing_b move_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xswr_n2 swing_b swing vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
-* Direction latch, open only while the pump nodes are parked
-xdl_n      hold_dir  park  decision_b  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  as=0.122  ad=0.122  ps=1.42  pd=1.42
-xdl_p      hold_dir  park_b  decision_b  well  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  as=0.122  ad=0.122  ps=1.42  pd=1.42
+* The direction and coarse latches open only while the pump nodes are parked
+* in calibration. Outside calibration park stays high, and an open direction
+* latch let the plates follow every conversion decision and kick the tap by
+* about 13 fC. coarse falls on a rising clock edge while the pump nodes
+* float, so it is taken only while they are parked.
+
+* park_cal = and(park, cal)
+xpc_p1 park_cal_b park vdd well sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.52 pd=2.52
+xpc_p2 park_cal_b cal vdd well sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.52 pd=2.52
+xpc_n1 park_cal_b park pc_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.52 pd=2.52
+xpc_n2 pc_mid cal vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.52 pd=2.52
+xpci_p park_cal park_cal_b vdd well sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.52 pd=2.52
+xpci_n park_cal park_cal_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+
+* Direction latch
+xdl_n      hold_dir  park_cal  decision_b  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  as=0.122  ad=0.122  ps=1.42  pd=1.42
+xdl_p      hold_dir  park_cal_b  decision_b  well  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  as=0.122  ad=0.122  ps=1.42  pd=1.42
 xdli_p dir hold_dir vdd well sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.52 pd=2.52
 xdli_n dir hold_dir vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xdlb_p dir_b dir vdd well sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.52 pd=2.52
 xdlb_n dir_b dir vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xdk_n      hold_dir  park_b  dir_b  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  as=0.122  ad=0.122  ps=1.42  pd=1.42
-xdk_p      hold_dir  park  dir_b  well  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  as=0.122  ad=0.122  ps=1.42  pd=1.42
+xdk_n      hold_dir  park_cal_b  dir_b  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  as=0.122  ad=0.122  ps=1.42  pd=1.42
+xdk_p      hold_dir  park_cal  dir_b  well  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  as=0.122  ad=0.122  ps=1.42  pd=1.42
+
+* Coarse latch
+xcl_n      hold_coarse  park_cal    coarse     vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  as=0.122  ad=0.122  ps=1.42  pd=1.42
+xcl_p      hold_coarse  park_cal_b  coarse     well  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  as=0.122  ad=0.122  ps=1.42  pd=1.42
+xcli_p coarse_b hold_coarse vdd well sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.52 pd=2.52
+xcli_n coarse_b hold_coarse vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xclb_p coarse_held coarse_b vdd well sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.52 pd=2.52
+xclb_n coarse_held coarse_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xck_n      hold_coarse  park_cal_b  coarse_held  vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  as=0.122  ad=0.122  ps=1.42  pd=1.42
+xck_p      hold_coarse  park_cal    coarse_held  well  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  as=0.122  ad=0.122  ps=1.42  pd=1.42
 
 * Coarse gating
 xmcg_p1 move_coarse_b move vdd well sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.52 pd=2.52
-xmcg_p2 move_coarse_b coarse vdd well sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.52 pd=2.52
+xmcg_p2 move_coarse_b coarse_held vdd well sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.52 pd=2.52
 xmcg_n1 move_coarse_b move mcg_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.52 pd=2.52
-xmcg_n2 mcg_mid coarse vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.52 pd=2.52
+xmcg_n2 mcg_mid coarse_held vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.52 pd=2.52
 xmcgi_p move_coarse move_coarse_b vdd well sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.52 pd=2.52
 xmcgi_n move_coarse move_coarse_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xscg_p1 swing_coarse_b swing vdd well sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.52 pd=2.52
-xscg_p2 swing_coarse_b coarse vdd well sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.52 pd=2.52
+xscg_p2 swing_coarse_b coarse_held vdd well sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.52 pd=2.52
 xscg_n1 swing_coarse_b swing scg_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.52 pd=2.52
-xscg_n2 scg_mid coarse vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.52 pd=2.52
+xscg_n2 scg_mid coarse_held vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.52 pd=2.52
 xscgi_p swing_coarse swing_coarse_b vdd well sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.52 pd=2.52
 xscgi_n swing_coarse swing_coarse_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
@@ -178,5 +286,7 @@ xsc_n4 sc_b swing_coarse_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12
 
 xsfi_p step_fine_b step_fine vdd well sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.52 pd=2.52
 xsfi_n step_fine_b step_fine vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xsci_p step_coarse_b step_coarse vdd well sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.52 pd=2.52
+xsci_n step_coarse_b step_coarse vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 .ends calibration

@@ -26,7 +26,7 @@ xcclk     gclk vss vss vdd vdd cclk        sky130_fd_sc_hd__clkbuf_8
 * Phase and control buffers
 * ============================================================================
 
-xpre      pre_in        vss vss vdd vdd pre      sky130_fd_sc_hd__buf_2
+xpre      pre_in        vss vss vdd vdd pre      sky130_fd_sc_hd__buf_4
 xshare    share_in      vss vss vdd vdd share    sky130_fd_sc_hd__buf_8
 xcal      cal_in        vss vss vdd vdd cal      sky130_fd_sc_hd__buf_4
 xhpre     hpre_in       vss vss vdd vdd hpre     sky130_fd_sc_hd__buf_4
@@ -81,13 +81,13 @@ xswitch   top vpre pre bl_write bl_data bl blb vdd vss column_switch
 * ============================================================================
 
 xladder   vpre vladder enable_b tap1 tap2 tap3 tap4 tap5 tap6 tap7 vdd vss ladder
-xcomp1    top tap1 cclk cal hpre coarse sleep out1 vdd vss calcomp
-xcomp2    top tap2 cclk cal hpre coarse sleep out2 vdd vss calcomp
-xcomp3    top tap3 cclk cal hpre coarse sleep out3 vdd vss calcomp
-xcomp4    top tap4 cclk cal hpre coarse sleep out4 vdd vss calcomp
-xcomp5    top tap5 cclk cal hpre coarse sleep out5 vdd vss calcomp
-xcomp6    top tap6 cclk cal hpre coarse sleep out6 vdd vss calcomp
-xcomp7    top tap7 cclk cal hpre coarse sleep out7 vdd vss calcomp
+xcomp1    top tap1 cclk pre cal hpre coarse sleep out1 vdd vss calcomp
+xcomp2    top tap2 cclk pre cal hpre coarse sleep out2 vdd vss calcomp
+xcomp3    top tap3 cclk pre cal hpre coarse sleep out3 vdd vss calcomp
+xcomp4    top tap4 cclk pre cal hpre coarse sleep out4 vdd vss calcomp
+xcomp5    top tap5 cclk pre cal hpre coarse sleep out5 vdd vss calcomp
+xcomp6    top tap6 cclk pre cal hpre coarse sleep out6 vdd vss calcomp
+xcomp7    top tap7 cclk pre cal hpre coarse sleep out7 vdd vss calcomp
 
 * Decision buffers, the sequencer's load
 xdec1     out1 vss vss vdd vdd dec1 sky130_fd_sc_hd__buf_1
@@ -113,7 +113,7 @@ cw_cal    cal      vss 18f
 cw_hpre   hpre     vss 18f
 cw_coarse coarse   vss 18f
 cw_sleep  sleep    vss 18f
-cw_pre    pre      vss 5f
+cw_pre    pre      vss 18f
 cw_tap1   tap1     vss 5f
 cw_tap2   tap2     vss 5f
 cw_tap3   tap3     vss 5f

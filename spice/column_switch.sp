@@ -9,8 +9,9 @@
 * ----------------------------------------------------------------------------
 
 * Only 1.02 V of gate drive at ss_cold, less the body effect of vpre, so the
-* switch is lvt. It brings a top plate at the MAC = 16 level back to within
-* 0.1 mV of vpre in 5 ns at ss_cold.
+* switch is lvt. It brought a 3.4 pF top plate back from the MAC 15 level to
+* within 0.01 mV of vpre by the end of precharge at ss_cold (copy of
+* the margin deck).
 xpre    top    pre    vpre vss  sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58
 
 * A half-width dummy with both ends on top takes back the channel and overlap
@@ -24,11 +25,13 @@ xdummy  top    pre_b  top  vss  sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 as=1.74 a
 * Padding capacitor
 * ----------------------------------------------------------------------------
 
-* Cpad + Cpar = 2 Cu. Cpar is 230 fF at tt, from an ac run of the whole
-* column with the comparators in reset and Cpad left out: seven comparator
-* inputs (150 fF), the precharge switch and its dummy, and the top net's wire
-* loads. Cpad is w=l=3.23, 22.8 fF at tt.
-xpad    top    vss    sky130_fd_pr__cap_mim_m3_1 w=3.23 l=3.23
+* Cpad + Cpar = 2 Cu. Cpar is 330 fF at tt: the margin bench at tt read a
+* gain of 0.8649 with a 190.1 fF Cu and a 145.2 fF Cpad, so Ctop = 3517 fF,
+* less 16 Cu and Cpad. It holds seven comparator inputs with their 4/4 um
+* input switches (about 47 fF each), the precharge switch and its dummy, and
+* the top net's wire loads. With Cu at 254.9 fF, Cpad is w=l=9.3, 180.1 fF at
+* tt, and Ctop is 4.59 pF.
+xpad    top    vss    sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3
 
 * Estimated wire load of the top net from the array to the comparators
 cw_top  top    vss    10f

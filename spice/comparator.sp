@@ -12,9 +12,14 @@
 xin_p     first_p inp  tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xin_n     first_n inn  tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
-* Compensation pair, 0.6 of the input pair on the same tail and drains
-xtrim_p   first_p trim tail vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.5 as=1.392 ad=1.392 ps=10.18 pd=10.18
-xtrim_n   first_n bias tail vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.5 as=1.392 ad=1.392 ps=10.18 pd=10.18
+* Compensation pair on the same tail and drains, 0.15 of the input pair's
+* width. Its gates move apart about the tap (Calibration, charge pump), so it
+* trims 0.12 mV per mV of gate difference at the centre and stays within a
+* factor of two of that over +-0.2 V (ideal inputs, tt, taps 1 and 7). At 0.3
+* of the width the same difference left the input pair no current to answer
+* with beyond +0.1 V, and the threshold ran away.
+xtrim_p   first_p trim tail vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.5 as=0.348 ad=0.348 ps=2.98 pd=2.98
+xtrim_n   first_n bias tail vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.5 as=0.348 ad=0.348 ps=2.98 pd=2.98
 
 xtail     tail    clk  vss  vss sky130_fd_pr__nfet_01v8     w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
@@ -26,9 +31,14 @@ xreset_n  first_n clk  vdd  well sky130_fd_pr__pfet_01v8    w=2 l=0.15 as=0.58 a
 * Second stage
 * ============================================================================
 
-* Falling first-stage nodes feed the latch, so no second clock phase is needed
-xfeed_p   source_p first_p vdd      well sky130_fd_pr__pfet_01v8 w=2 l=0.3 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xfeed_n   source_n first_n vdd      well sky130_fd_pr__pfet_01v8 w=2 l=0.3 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* Falling first-stage nodes feed the latch, so no second clock phase is
+* needed. The feeds are lvt so that the latch starts while the first stage
+* still holds its difference. With standard-Vt feeds at 1.62 V, 0 C and slow
+* nfets the first stage emptied before the latch moved, and the threshold at
+* tap 7 spread with a sigma near 100 mV (comparator core with ideal inputs,
+* sf_cold, 8 samples); with lvt feeds it is 7 mV there and 6 mV at tt.
+xfeed_p   source_p first_p vdd      well sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xfeed_n   source_n first_n vdd      well sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * Cross-coupled pair
 xload_p   latch_p latch_n source_p  well sky130_fd_pr__pfet_01v8 w=1    l=0.15 as=0.29  ad=0.29  ps=2.58 pd=2.58

@@ -63,18 +63,19 @@ def test_settle_clocks_known_answer_and_worst_in_both_orders():
     forward = synthetic([fast] + [slow] + [fast] * 5, [0])
     backward = synthetic([slow] + [fast] * 6, [0])
     worst, each = column_post.settle_clocks(forward, VDD / 2, 28)
-    # wake at 20 ns and calibration clock k at 60 ns + k * 10 ns, so index 0 is clock 4 and index 6 clock 10
-    assert each == [4, 10, 4, 4, 4, 4, 4]
-    assert worst == 10
-    assert column_post.settle_clocks(backward, VDD / 2, 28)[0] == 10
+    # Wake at 20 ns and calibration clock k at 60 ns + k * 10 ns, so index 0 is
+    # clock 4. They settle at index 7 (clock 11) and index 13 (clock 17).
+    assert each == [11, 17, 11, 11, 11, 11, 11]
+    assert worst == 17
+    assert column_post.settle_clocks(backward, VDD / 2, 28)[0] == 17
 
 
 def test_settle_clocks_value():
     waves = synthetic([settling(12)] * 7, [0])
     worst, each = column_post.settle_clocks(waves, VDD / 2, 28)
-    # settle index 6 (see the reversal tests), clock at 60 ns + 60 ns, wake at 20 ns: 10 clocks
-    assert each == [10] * 7
-    assert worst == 10
+    # settle index 13 (see the reversal tests), clock at 60 ns + 130 ns, wake at 20 ns: 17 clocks
+    assert each == [17] * 7
+    assert worst == 17
 
 
 def test_unsettled_comparator_gives_nan():

@@ -13,9 +13,27 @@ def test_reversals_counts_changes():
 
 
 def test_settle_index_known_answer():
-    # twelve steps one way, then dither
+    # Twelve steps one way, then dither. Window 5 to 12 holds one reversal and
+    # window 6 to 13 (six ones, 0, 1) the first two, so it settles at decision 13.
     decided = [1] * 12 + [0, 1] * 10
-    assert rules.settle_index(decided) == 6
+    assert rules.settle_index(decided) == 13
+
+
+def test_settle_index_dither_from_the_start():
+    # window 0 to 7 already holds three reversals, so it settles at its last decision
+    decided = [0] * 5 + [1, 0] * 8
+    assert rules.settle_index(decided) == 7
+
+
+def test_settle_index_takes_the_dither_after_a_stall():
+    # Window 9 to 16 holds one reversal, window 10 to 17 (six ones, 0, 1) two
+    decided = [0, 1] * 4 + [1] * 8 + [0, 1] * 6
+    assert rules.settle_index(decided) == 17
+
+
+def test_settle_index_never_dithers():
+    assert rules.settle_index([1] * 40) is None
+    assert rules.settle_index([0] * 20 + [1] * 20) is None
 
 
 def test_settle_index_needs_two_reversals_per_window():
@@ -36,6 +54,8 @@ def test_settle_index_short_record():
 def test_settle_index_rejects_garbled_decision():
     with pytest.raises(ValueError):
         rules.settle_index([0, 1, 2, 0, 1, 0, 1, 0])
+    with pytest.raises(ValueError):
+        rules.settle_index([0, 1, 0, 1, None, 1, 0, 1, 0])
 
 
 def test_expected_code_rule():

@@ -6,10 +6,12 @@ import pytest
 
 from wesmar import energy_post
 
+LOG = "e_vdd = 34e-12\ne_vpre = -1e-12\ne_vref = 6.8e-12\ne_vladder = 13.6e-12\n{clock}conversions = 17\n"
+
 
 def test_energy_known_answer():
-    energies = {"e_vdd": 68e-12, "e_vpre": 1.7e-12, "e_vref": 17e-12, "e_vladder": 0}
-    assert energy_post.energy_per_conversion(energies, 17) == pytest.approx(5.1e-12)
+    energies = {"e_vdd": 68e-12, "e_vpre": 1.7e-12, "e_vref": 17e-12, "e_vladder": 0, "e_vclk": 8.5e-12}
+    assert energy_post.energy_per_conversion(energies, 17) == pytest.approx(5.6e-12)
 
 
 def test_energy_counts_returned_energy_as_zero():
@@ -31,9 +33,24 @@ def test_read_values_fails_on_garbled_number():
 
 def test_main_writes_sum(tmp_path, capsys):
     log = tmp_path / "run.log"
-    log.write_text("e_vdd = 34e-12\ne_vpre = -1e-12\ne_vref = 6.8e-12\ne_vladder = 13.6e-12\nconversions = 17\n")
+    log.write_text(LOG.format(clock="e_vclk = 3.4e-12\n"))
     assert energy_post.main(["--log", str(log)]) == 0
-    assert "energy_pj = 3.2000" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    # (34 + 6.8 + 13.6 + 3.4) pJ over 17 conversions, vpre counted as zero
+    assert "energy_pj = 3.4000" in out
+    assert "e_vclk_pj = 0.2000" in out
+
+
+def test_main_fails_without_clock_energy(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(LOG.format(clock=""))
+    assert energy_post.main(["--log", str(log)]) == 1
+
+
+def test_main_fails_on_garbled_clock_energy(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(LOG.format(clock="e_vclk = failed\n"))
+    assert energy_post.main(["--log", str(log)]) == 1
 
 
 def test_main_fails_on_missing_log(tmp_path):

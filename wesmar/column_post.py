@@ -73,7 +73,11 @@ def calibration_decisions(waves, threshold, clocks):
 
 
 def settle_clocks(waves, threshold, clocks):
-    """Clocks from wake-up until every comparator has settled, and each one's count."""
+    """Clocks from wake-up until every comparator has settled, and each one's count.
+
+    Each count runs from wake rising to the comparator clock of the decision at
+    which the comparator settled.
+    """
     time = waveform.column(waves, "time")
     period = waveform.period(time, waveform.column(waves, "clk"), threshold)
     wake, rises, table = calibration_decisions(waves, threshold, clocks)

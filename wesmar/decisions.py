@@ -12,11 +12,11 @@ def reversals(decisions):
 
 
 def settle_index(decisions, window=WINDOW, least=LEAST_REVERSALS):
-    """First decision from which every window of eight holds two reversals, or None.
+    """Last decision of the first window of eight from which every later window holds two reversals, or None.
 
-    A comparator that has not shown one whole window of dither by the end of the
-    record has not settled, so the record must hold at least one full window
-    starting at the index returned.
+    The window's last decision, not its first, marks settling, because a window
+    with two reversals can open with six steps in one direction. A record whose
+    last window has fewer reversals has not settled.
     """
     if any(value not in (0, 1) for value in decisions):
         raise ValueError("a decision is neither 0 nor 1")
@@ -26,10 +26,10 @@ def settle_index(decisions, window=WINDOW, least=LEAST_REVERSALS):
     good = [reversals(decisions[start:start + window]) >= least for start in range(starts)]
     if not good[-1]:
         return None
-    index = starts - 1
-    while index > 0 and good[index - 1]:
-        index -= 1
-    return index
+    start = starts - 1
+    while start > 0 and good[start - 1]:
+        start -= 1
+    return start + window - 1
 
 
 def thermometer_code(decisions):

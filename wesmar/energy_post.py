@@ -8,7 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-SOURCES = ("e_vdd", "e_vpre", "e_vref", "e_vladder")
+SOURCES = ("e_vdd", "e_vpre", "e_vref", "e_vladder", "e_vclk")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 

@@ -1,0 +1,272 @@
+Wesmar pump step bench: coarse and fine steps at both ends of the trim range
+* ----------------------------------------------------------------------------
+* steps.sp  Pump steps towards and away from zero trim, taps 1, 4 and 7
+* ----------------------------------------------------------------------------
+
+.include search.inc
+
+* ============================================================================
+* Schedule
+* ============================================================================
+
+* The hold and bias nodes are forced apart by +0.2 V, then by -0.2 V, a
+* little beyond the trim that a 25 mV offset needs. At each end the threshold
+* is searched, and then one coarse step is taken down, one up, one fine step
+* down and one up. A step is one decision in calibration whose direction the
+* bench sets by pushing the top plate 0.15 V above or below the threshold;
+* cal rises 2 ns after that decision's clock edge, so the decision is made on
+* the pushed plate. Each step is read as the change of the difference between
+* hold and bias, the trim, before and after it.
+*
+*   clock   end +0.2 V   clock   end -0.2 V
+*   18      force        42      force
+*   20-31   search       44-55   search
+*   33      coarse down  57      coarse down
+*   35      coarse up    59      coarse up
+*   37      fine down    61      fine down
+*   39      fine up      63      fine up
+.param period = 10n
+.func edge(k) {5n + k * period}
+.func late(k) {edge(k) + 0.3n}
+.func step(k) {edge(k) + 2n}
+.func read(k) {edge(k) - 0.2n}
+.param search_area = 1.1n
+.param wide = 32m
+.param spread = 0.2
+
+* ============================================================================
+* Supplies and references
+* ============================================================================
+
+vvdd      vdd      0    {vdd}
+.include references.inc
+venable   enable_b 0    0
+
+* ============================================================================
+* Sequencer signals through a 500 Ohm source impedance, 100 ps edges
+* ============================================================================
+
+vclk      clk_src    0 pulse(0 {vdd} 4.95n 100p 100p 4.9n 10n)
+rclk      clk_src    clk 500
+vhpre     hpre_src   0 pwl(0 {vdd} {late(16)} {vdd} {late(16)+0.1n} 0)
+rhpre     hpre_src   hpre 500
+vcal      cal_src    0 pwl(0 {vdd} {late(16)} {vdd} {late(16)+0.1n} 0
++   {step(33)} 0 {step(33)+0.1n} {vdd} {late(34)} {vdd} {late(34)+0.1n} 0
++   {step(35)} 0 {step(35)+0.1n} {vdd} {late(36)} {vdd} {late(36)+0.1n} 0
++   {step(37)} 0 {step(37)+0.1n} {vdd} {late(38)} {vdd} {late(38)+0.1n} 0
++   {step(39)} 0 {step(39)+0.1n} {vdd} {late(40)} {vdd} {late(40)+0.1n} 0
++   {step(57)} 0 {step(57)+0.1n} {vdd} {late(58)} {vdd} {late(58)+0.1n} 0
++   {step(59)} 0 {step(59)+0.1n} {vdd} {late(60)} {vdd} {late(60)+0.1n} 0
++   {step(61)} 0 {step(61)+0.1n} {vdd} {late(62)} {vdd} {late(62)+0.1n} 0
++   {step(63)} 0 {step(63)+0.1n} {vdd} {late(64)} {vdd} {late(64)+0.1n} 0)
+rcal      cal_src    cal 500
+vcoarse   coarse_src 0 pwl(0 0
++   {step(33)} 0 {step(33)+0.1n} {vdd} {late(34)} {vdd} {late(34)+0.1n} 0
++   {step(35)} 0 {step(35)+0.1n} {vdd} {late(36)} {vdd} {late(36)+0.1n} 0
++   {step(57)} 0 {step(57)+0.1n} {vdd} {late(58)} {vdd} {late(58)+0.1n} 0
++   {step(59)} 0 {step(59)+0.1n} {vdd} {late(60)} {vdd} {late(60)+0.1n} 0)
+rcoarse   coarse_src coarse 500
+vsleep    sleep_src  0 0
+rsleep    sleep_src  sleep 500
+
+* ============================================================================
+* Ladder and the comparators at taps 1, 4 and 7
+* ============================================================================
+
+xladder   vpre vladder enable_b tap1 tap2 tap3 tap4 tap5 tap6 tap7 vdd 0 ladder
+
+xcomp1    top1 tap1 clk pre cal hpre coarse sleep out1 vdd 0 calcomp
+xcomp4    top4 tap4 clk pre cal hpre coarse sleep out4 vdd 0 calcomp
+xcomp7    top7 tap7 clk pre cal hpre coarse sleep out7 vdd 0 calcomp
+
+cout1     out1 0 3f
+cout4     out4 0 3f
+cout7     out7 0 3f
+
+* Hold and bias capacitors and input gates of the other comparators
+xhold2    tap2 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xhold3    tap3 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xhold5    tap5 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xhold6    tap6 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xbias2    tap2 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xbias3    tap3 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xbias5    tap5 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xbias6    tap6 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+cgate2    tap2 0 20f
+cgate3    tap3 0 20f
+cgate5    tap5 0 20f
+cgate6    tap6 0 20f
+
+* ============================================================================
+* Forced trim
+* ============================================================================
+
+* Hold and bias forced to tap +- spread / 2 by an ideal bench-side source
+* while calibration is off, and released before the search
+vforce    force 0 pwl(0 0
++   {edge(18)+0.5n} 0 {edge(18)+0.6n} 1 {edge(19)+5n} 1 {edge(19)+5.1n} 0
++   {edge(42)+0.5n} 0 {edge(42)+0.6n} 1 {edge(43)+5n} 1 {edge(43)+5.1n} 0)
+vlift     lift  0 pwl(0 {spread} {edge(41)} {spread} {edge(41)+1n} {-spread})
+bforceh1  0 xcomp1.hold i = 1m * v(force) * (v(tap1) + 0.5 * v(lift) - v(xcomp1.hold))
+bforceb1  0 xcomp1.bias i = 1m * v(force) * (v(tap1) - 0.5 * v(lift) - v(xcomp1.bias))
+bforceh4  0 xcomp4.hold i = 1m * v(force) * (v(tap4) + 0.5 * v(lift) - v(xcomp4.hold))
+bforceb4  0 xcomp4.bias i = 1m * v(force) * (v(tap4) - 0.5 * v(lift) - v(xcomp4.bias))
+bforceh7  0 xcomp7.hold i = 1m * v(force) * (v(tap7) + 0.5 * v(lift) - v(xcomp7.hold))
+bforceb7  0 xcomp7.bias i = 1m * v(force) * (v(tap7) - 0.5 * v(lift) - v(xcomp7.bias))
+
+* ============================================================================
+* Search sources
+* ============================================================================
+
+vwindow   window 0 pulse(0 1 {edge(0)+6n} 0.1n 0.1n 1n {period})
+bclock    clock  0 v = floor((time - 5n) / {period})
+bstride   stride 0 v =
++   (v(clock) >= 20 && v(clock) <= 31 ? wide * pow(0.5, v(clock) - 20) : 0) +
++   (v(clock) >= 44 && v(clock) <= 55 ? wide * pow(0.5, v(clock) - 44) : 0)
+bupdate   update 0 v = v(window) * v(stride)
+bgate     gate   0 v = v(window) * (v(stride) > 0 ? 1 : 0)
+
+* Each end's first search starts near the threshold that the trim gives there
+vrestart  restart 0 pwl(0 0
++   {edge(18)+0.5n} 0 {edge(18)+0.6n} 1 {edge(19)+5n} 1 {edge(19)+5.1n} 0
++   {edge(42)+0.5n} 0 {edge(42)+0.6n} 1 {edge(43)+5n} 1 {edge(43)+5.1n} 0)
+vstart    start 0 pwl(0 -40m {edge(41)} -40m {edge(41)+1n} 30m)
+
+* Push on the top plate for each step's decision, in the window before it
+vpush     push 0 pwl(0 0
++   {edge(32)+2n} 0 {edge(32)+2.1n} 0.15  {step(33)} 0.15  {step(33)+0.1n} 0
++   {edge(34)+2n} 0 {edge(34)+2.1n} -0.15 {step(35)} -0.15 {step(35)+0.1n} 0
++   {edge(36)+2n} 0 {edge(36)+2.1n} 0.15  {step(37)} 0.15  {step(37)+0.1n} 0
++   {edge(38)+2n} 0 {edge(38)+2.1n} -0.15 {step(39)} -0.15 {step(39)+0.1n} 0
++   {edge(56)+2n} 0 {edge(56)+2.1n} 0.15  {step(57)} 0.15  {step(57)+0.1n} 0
++   {edge(58)+2n} 0 {edge(58)+2.1n} -0.15 {step(59)} -0.15 {step(59)+0.1n} 0
++   {edge(60)+2n} 0 {edge(60)+2.1n} 0.15  {step(61)} 0.15  {step(61)+0.1n} 0
++   {edge(62)+2n} 0 {edge(62)+2.1n} -0.15 {step(63)} -0.15 {step(63)+0.1n} 0)
+
+bthr1     thr1 0 v = v(top1) - v(tap1)
+bthr4     thr4 0 v = v(top4) - v(tap4)
+bthr7     thr7 0 v = v(top7) - v(tap7)
+
+xsearch1  tap1 out1 gate update restart start level1 guard1 vdd search
+xsearch4  tap4 out4 gate update restart start level4 guard4 vdd search
+xsearch7  tap7 out7 gate update restart start level7 guard7 vdd search
+
+bpushed1  pushed1 0 v = v(level1) + v(push)
+bpushed4  pushed4 0 v = v(level4) + v(push)
+bpushed7  pushed7 0 v = v(level7) + v(push)
+
+* Sampling switches as in the offset bench
+vsample   sample   0 pulse(0 {vdd} {edge(0)+5.5n} 0.1n 0.1n 3.4n {period})
+vsample_b sample_b 0 pulse({vdd} 0 {edge(0)+5.5n} 0.1n 0.1n 3.4n {period})
+rpre      sample   pre 500
+
+rplate1   pushed1 feed1 100
+xsn1      top1 sample   feed1 0   sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xsp1      top1 sample_b feed1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xshare1   top1 0 sky130_fd_pr__cap_mim_m3_1 w=17.9 l=17.9
+
+rplate4   pushed4 feed4 100
+xsn4      top4 sample   feed4 0   sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xsp4      top4 sample_b feed4 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xshare4   top4 0 sky130_fd_pr__cap_mim_m3_1 w=17.9 l=17.9
+
+rplate7   pushed7 feed7 100
+xsn7      top7 sample   feed7 0   sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xsp7      top7 sample_b feed7 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xshare7   top7 0 sky130_fd_pr__cap_mim_m3_1 w=17.9 l=17.9
+
+* ============================================================================
+* Run and figures
+* ============================================================================
+
+.control
+set num_threads=1
+save thr1 thr4 thr7 guard1 guard4 guard7
++    xcomp1.hold xcomp1.bias xcomp4.hold xcomp4.bias xcomp7.hold xcomp7.bias
+tran 0.5n 645.1n
+
+* Thresholds after each end's search, and the trim before and after each step
+foreach k 1 4 7
+  let trim$k = v(xcomp{$k}.hold) - v(xcomp{$k}.bias)
+  meas tran ahigh$k find v(thr$k) at=314.8n
+  meas tran alow$k find v(thr$k) at=554.8n
+  foreach c 33 34 36 38 40 57 58 60 62 64
+    let at = $c * 10n + 4.8n
+    meas tran t{$k}at{$c} find trim$k at=$&at
+  end
+  meas tran guard$k find v(guard$k) at=645n
+end
+
+* A coarse or fine step down lowers the trim and a step up raises it. A step
+* of the wrong sign, a search that ran into its end or a garbled decision
+* leaves the bench without figures. Steps are given in mV of trim, the
+* difference between hold and bias.
+let failures = 0
+let coarse = vector(12)
+let fine = vector(12)
+let reach = vector(6)
+let i = 0
+foreach k 1 4 7
+  let high = ahigh$k
+  let low = alow$k
+  if abs(high + 40m) > 62m | abs(low - 30m) > 62m
+    echo "a search at tap $k ran into its end"
+    let failures = failures + 1
+  end
+  if guard$k > 0.5
+    echo "a decision at tap $k was neither high nor low"
+    let failures = failures + 1
+  end
+  let reach[2 * i] = 1e3 * abs(high)
+  let reach[2 * i + 1] = 1e3 * abs(low)
+  foreach e 0 1
+    if $e = 0
+      let t0 = t{$k}at33
+      let t1 = t{$k}at34
+      let t2 = t{$k}at36
+      let t3 = t{$k}at38
+      let t4 = t{$k}at40
+    else
+      let t0 = t{$k}at57
+      let t1 = t{$k}at58
+      let t2 = t{$k}at60
+      let t3 = t{$k}at62
+      let t4 = t{$k}at64
+    end
+    if t1 - t0 >= 0 | t2 - t1 <= 0 | t3 - t2 >= 0 | t4 - t3 <= 0
+      echo "a step at tap $k went the wrong way or nowhere"
+      let failures = failures + 1
+    end
+    let n = 4 * i + 2 * $e
+    let coarse[n] = 1e3 * (t0 - t1)
+    let coarse[n + 1] = 1e3 * (t2 - t1)
+    let fine[n] = 1e3 * (t2 - t3)
+    let fine[n + 1] = 1e3 * (t4 - t3)
+    let trim_mv = 1e3 * t0
+    let cd = coarse[n]
+    let cu = coarse[n + 1]
+    let fd = fine[n]
+    let fu = fine[n + 1]
+    echo "* tap $k, trim $&trim_mv mV: coarse $&cd down and $&cu up, fine $&fd down and $&fu up (mV of trim)"
+  end
+  let high_mv = 1e3 * high
+  let low_mv = 1e3 * low
+  echo "* tap $k, threshold $&high_mv mV at trim +0.2 V and $&low_mv mV at trim -0.2 V"
+  let i = i + 1
+end
+
+if failures = 0
+  let worst = vecmin(coarse)
+  echo "coarse_trim_step_min_mv = $&worst"
+  let worst = vecmax(coarse)
+  echo "coarse_trim_step_max_mv = $&worst"
+  let worst = vecmin(fine)
+  echo "fine_trim_step_min_mv = $&worst"
+  let worst = vecmax(fine)
+  echo "fine_trim_step_max_mv = $&worst"
+  let worst = vecmin(reach)
+  echo "trim_reach_mv = $&worst"
+end
+.endc
+
+.end

@@ -7,6 +7,13 @@ charge on one shared top plate. Seven double-tail latch comparators compare the 
 res_high_po ladder, and each one nulls its own offset with a charge-pump calibration at every wake-up. The
 code is min(floor(MAC/2), 7), one result every four clocks of a 100 MHz clock (25 MS/s).
 
+Each comparator compares the floating top plate with its own copy of its tap, a 489 fF capacitor (the top
+plate's share, Ctop / 7) that samples the tap with the top plate's precharge and floats with it, so that both
+inputs take the same kickback. In calibration both inputs sit on such copies, sampled while the comparator is
+in reset. The pump moves the hold capacitor and the gate capacitor of the other compensation device by equal
+and opposite packets, so the compensation pair's common mode stays on the tap and its trim is nearly linear
+over +-0.2 V of gate difference.
+
 ## 1 Block diagram
 
 ```
@@ -75,9 +82,9 @@ The column has the following ports.
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | vdd, vss | supply | 1.8 V (1.62 to 1.98 V), 0 V | core supply and ground |
-| vpre | reference | 0.6 V | top-plate precharge, ladder bottom |
-| vref | reference | 1.0 V | bottom-plate drive |
-| vladder | reference | vpre + 1.0 V | ladder top, a second VREF source stacked on vpre |
+| vpre | reference | 0.6 V through 10 Ohm, 100 pF at the port | top-plate precharge, ladder bottom, takes the ladder current back |
+| vref | reference | 1.0 V through 10 Ohm, 100 pF at the port | bottom-plate drive, charge drawn in the first nanosecond of clock 1 |
+| vladder | reference | vpre + 1.0 V through 10 Ohm, 100 pF at the port | ladder top, a second VREF source stacked on vpre |
 | clk | input | vdd | 100 MHz clock |
 | rst_n | input | vdd | asynchronous reset of the sequencer |
 | wake | input | vdd | 1 calibrates and then converts, 0 sleeps |
@@ -87,6 +94,16 @@ The column has the following ports.
 | code[2:0], valid | output | vdd | result and its strobe, one per four clocks |
 | ready | output | vdd | calibration finished |
 | tdo | output | vdd | serial pass flags of the test mode (held low until the test mode is built) |
+
+Each reference reaches its port through 10 Ohm of source and wiring and is decoupled there by 100 pF, and
+the testbenches feed it so. The top plate's final level depends on VREF at the end of clock 1, so VREF must
+recover within that clock to well under 1 mV. The design allows for 2 pC drawn from VREF, which droops 100 pF
+by 20 mV and recovers with a time constant of 1 ns to about 3 uV by the end of the clock. A source of more
+resistance, or a larger capacitor that slows the recovery, must still bring the droop below 0.1 mV within 9 ns.
+The ladder current of about 48 uA drops 0.5 mV in each of the vpre and vladder resistances, which shortens the
+ladder by 0.1 % and lowers tap 7 by 0.7 mV against the top plate, well inside the gain budget. In a copy of the
+column bench at tt (sample 1, schematic) with the ports saved, VREF drooped by at most 4.5 mV (MAC 12) and was
+within 2 uV of its level at the end of clock 1, and vpre and vladder sat 0.49 mV above and 0.48 mV below theirs.
 
 The following rules apply at the ports.
 
@@ -115,7 +132,9 @@ At wake-up the sleep headers close and the ladder is enabled at once. The hold c
 their taps for 16 clocks, and calibration then runs for 64 clocks with one decision per clock, the first 16
 with the coarse pump step. ready rises after calibration, and the first code is valid 83 clocks after the
 sequencer leaves sleep (clock 3 of the first conversion). In reset and sleep the hold switches stay closed, so
-the hold capacitors and the capacitors on the compensation gates follow their taps down to VPRE with the ladder.
+the hold capacitors, the capacitors on the compensation gates and the tap copies follow their taps down to
+VPRE with the ladder. The pump's direction and coarse latches open only while the pump nodes are parked in
+calibration, so no pump plate moves outside calibration.
 
 ## 5 Verification
 
@@ -127,15 +146,26 @@ Every bench is a plain ngspice deck under benches/, run by signoff at the corner
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| column | whole column, RTL sequencer through d_cosim, wake-up, calibration, 23 conversions covering MAC 0 to 16, weights written through the port while converting (requests in clocks 1, 2 and 3) | code errors, clocks from wake-up until every comparator has settled, each comparator's trim (hold node against its compensation gate) at the end |
-| energy | as column, 17 conversions of MAC 0 to 16 at 25 MS/s | energy per conversion from vdd, vpre, vref and vladder, a source that takes energy back counted as zero |
+| column | whole column, RTL sequencer through d_cosim, wake-up, calibration, 23 conversions covering MAC 0 to 16, weights written through the port while converting, among them an active row written to its opposite value with the request starting in clock 1 and another in clock 2 | code errors, clocks from wake-up until every comparator has settled, each comparator's trim (hold node against its compensation gate) at the end |
+| energy | as column, 17 conversions of MAC 0 to 16 at 25 MS/s | energy per conversion from vdd, vpre, vref, vladder and the clock input, a source that takes energy back counted as zero |
 | sleep | as column, wake low, clock stopped low after 8 clocks | current from every source, averaged 3.0 to 3.5 us after the clock stops |
-| offset | ladder, calcomps at taps 1, 4 and 7, 1 pF hold loads on the other taps, positive inputs sampled onto Ctop / 7 through a 4 um lvt transmission gate that opens before the comparator clock rises | thresholds before and after calibration by a bench-side binary search, coarse and fine steps with the hold forced near both ends of the trim range |
-| drift | ladder, one calcomp at tap 4, calibrated, then clocked as in conversion for 20 us | threshold change over the 20 us, hold droop |
-| noise | comparator core, .noise on the first stage frozen at mid-integration | input-referred noise, an estimate |
+| offset | ladder, calcomps at taps 1, 4 and 7, hold and bias loads on the other taps, positive inputs sampled onto Ctop / 7 through a 4 um lvt transmission gate while the comparator is in reset | thresholds before calibration (during the hold precharge) and after it, by a bench-side binary search |
+| steps | as offset, hold and bias forced 0.2 V apart each way, one coarse and one fine step each way, directions set by pushing the top plate | pump steps in mV of trim towards and away from zero at both ends, threshold at each end (trim reach) |
+| drift | ladder, one calcomp at tap 4, hold and bias forced 0.25 V apart, then clocked as in conversion for 20 us with the top plate 10 mV above and below its threshold in turn | threshold change over the 20 us, hold droop, trim droop |
+| noise | comparator core, .noise on the first stage frozen at mid-integration (Sparse, since KLU has no noise analysis) | input-referred noise, an estimate |
+| flip | ladder, one calcomp at tap 4, uncalibrated, top plate stepped from -15 to +15 mV about its tap over 120 clocks | decision changes, exactly one at the sign-off settings |
+| margin | whole column without the sequencer, comparators held in reset, phases and row inputs from bench sources, weights set by .ic, 17 conversions of MAC 0 to 16 | smallest distance of a top-plate level from its tap at the end of clock 1, gain from a straight line through the levels |
 
-The settling rule is the one of the production test: a comparator has settled at the first calibration clock
-after which every window of eight decisions holds at least two reversals. The count is taken from wake rising.
+The references reach every bench through 10 Ohm with 100 pF at the port (benches/references.inc). The settling
+rule is the one of the production test: a comparator has settled at the last decision of the first window of
+eight decisions from which every later window holds at least two reversals, counted in clocks from wake rising.
+A comparator that reverses twice within its first eight calibration decisions settles at 26 clocks, the
+earliest count the rule allows.
+
+The calibrated comparator also has a configuration of its own, signoff/calcomp.toml, of kind analog: its
+layout (build/gds/calcomp.gds from layout/calcomp.py, `make layout`) passes DRC in Magic and KLayout and LVS in
+netgen there, and the delay bench (benches/calcomp_delay.sp) simulates the extracted cell at tt, ss_cold and
+ff_hot.
 
 ## 6 Set-up and tests
 
