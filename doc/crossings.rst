@@ -72,24 +72,21 @@ still read vdd.
 3 Run
 -----
 
-Every figure below comes from one run of `make crossings`, started on
-2026-12-25 at 10:49 UTC. The 35 runs (five benches at seven crossings) went
-four at a time on eight shared cores and took 639 s of wall time in all. The
-run was made in a copy of the working tree (commit f4b65f9 with the changes
-not yet committed at 10:49 UTC), because decks and circuits in the checkout
-changed during two earlier runs of the target, whose figures were discarded.
-No source file changed in the copy during the run.
+Every figure below comes from one run of `make crossings` in the checkout at
+commit 93a6fb6, started on 2026-12-25 at 12:24 UTC. The 35 runs (five
+benches at seven crossings) went four at a time on eight cores and took 644 s
+of wall time in all, with the target's checksum guard on spice/, benches/ and
+the configuration. An earlier run on a copy of the working tree of 10:49 UTC,
+before the unit capacitor grew to 11.1 um, the padding capacitor was trimmed
+again and the input switch gates moved to the supply, gave other margins
+(1.81 to 17.50 mV); its figures are superseded and not listed.
 
 Every figure comes from the schematic. The crossings configuration sets no
 layout, so the calcomp is simulated from its schematic and not from its
-extracted netlist, and the other blocks are not drawn yet. Each crossing is one
-run without mismatch. The noise figure is an estimate from .noise. Its bench
-holds the comparator core alone, which contains no kit passive, so it reads
-the same at tt_highpass and tt_lowpass.
-
-For comparison, `signoff sim signoff/wesmar.toml margin --corner tt,ss_cold`
-and `signoff sim signoff/wesmar.toml steps --corner ss_cold,ff_hot` were run
-in the same copy after the crossings.
+extracted netlist. Each crossing is one run without mismatch. The noise
+figure is an estimate from .noise. Its bench holds the comparator core alone,
+which contains no kit passive, so it reads the same at tt_highpass and
+tt_lowpass.
 
 4 Figures
 ---------
@@ -100,13 +97,13 @@ trim.
 ==================  ===========  ===========  ========  ========  =====
 Crossing            Coarse min   Coarse max   Fine min  Fine max  Reach
 ==================  ===========  ===========  ========  ========  =====
-ss_cold_lowpass     17.17        25.07        2.182     5.437     26.22
-ff_hot_lowsupply    20.83        29.79        2.356     6.196     29.04
-ff_cold_highsupply  23.95        32.50        3.188     6.689     27.08
-tt_highpass         24.01        32.71        2.956     6.722     26.98
-tt_lowpass          19.18        27.51        2.545     5.869     27.18
-sf_highsupply       24.15        32.47        3.231     6.686     27.71
-fs_highsupply       24.01        32.63        3.195     6.729     24.77
+ss_cold_lowpass     17.18        25.06        2.183     5.434     25.78
+ff_hot_lowsupply    20.83        29.78        2.357     6.195     28.56
+ff_cold_highsupply  23.94        32.48        3.186     6.687     26.71
+tt_highpass         24.01        32.71        2.955     6.720     26.55
+tt_lowpass          19.18        27.50        2.544     5.867     26.47
+sf_highsupply       24.14        32.46        3.230     6.679     27.33
+fs_highsupply       24.01        32.62        3.195     6.726     24.43
 Limit               >= 11.4      <= 45.6      >= 2.3    <= 9.2    none
 ==================  ===========  ===========  ========  ========  =====
 
@@ -115,42 +112,38 @@ The other figures at every crossing are given in the following table.
 ==================  ==========  =============  ===========  ======  ==========  ==============
 Crossing            Noise (mV)  Flips          Margin (mV)  Gain    Weight (V)  Decision (ns)
 ==================  ==========  =============  ===========  ======  ==========  ==============
-ss_cold_lowpass     0.357       1              1.81         0.8556  1.62        1.434
-ff_hot_lowsupply    0.446       1              17.50        0.8753  1.62        1.022
-ff_cold_highsupply  0.394       1              9.75         0.8657  1.98        0.691
-tt_highpass         0.403       1              17.39        0.8746  1.8         0.947
-tt_lowpass          0.403       1              -0.77        0.8533  1.8         0.942
-sf_highsupply       0.428       1              14.18        0.8694  1.98        0.777
-fs_highsupply       0.387       1              5.79         0.8618  1.98        0.935
+ss_cold_lowpass     0.357       1              23.79        0.8810  1.62        11.05
+ff_hot_lowsupply    0.446       1              15.57        0.8953  1.62        1.035
+ff_cold_highsupply  0.394       1              23.30        0.8890  1.98        0.689
+tt_highpass         0.403       1              16.37        0.8957  1.8         0.946
+tt_lowpass          0.403       1              21.93        0.8794  1.8         0.940
+sf_highsupply       0.428       1              21.09        0.8917  1.98        0.781
+fs_highsupply       0.387       1              24.27        0.8859  1.98        0.934
 Limit               <= 1        exactly 1      >= 17.8      none    vdd         <= 2.5
 ==================  ==========  =============  ===========  ======  ==========  ==============
-
-In every crossing the smallest margin lies between MAC 14 and tap 7 above it,
-so the level of MAC 14 sits too close to tap 7. The comparison runs gave a
-margin of 9.04 mV at tt and 18.38 mV at ss_cold, and a smallest fine step of
-2.475 mV at ss_cold and 2.941 mV at ff_hot.
 
 5 Misses
 --------
 
-Two rows are missed at the crossings:
+Three rows are missed at the crossings:
 
-- top_plate_margin (at least 17.8 mV) is missed at all seven crossings:
-  ss_cold_lowpass 1.81 mV, ff_hot_lowsupply 17.50 mV, ff_cold_highsupply
-  9.75 mV, tt_highpass 17.39 mV, tt_lowpass -0.77 mV, sf_highsupply 14.18 mV
-  and fs_highsupply 5.79 mV. At tt_lowpass the block stops working: the level
-  of MAC 14 lies 0.77 mV below tap 7, so MAC 14 reads code 6 even with an
-  ideal comparator. The row is missed at the locked tt corner as well (9.04
-  mV), and at tt the margin follows the passives (17.39 mV high, 9.04 mV
-  typical, -0.77 mV low).
-- pump_fine_step_min (at least 2.3 mV of trim) is missed at ss_cold_lowpass,
-  with 2.182 mV. The same bench gives 2.475 mV at ss_cold, where the passives
-  are high. ff_hot_lowsupply meets it with 2.356 mV.
+- top_plate_margin (at least 17.8 mV) is missed at ff_hot_lowsupply
+  (15.57 mV) and tt_highpass (16.37 mV), the two crossings with high passives
+  and a gain near 0.896, where the odd MAC levels come close to the taps above
+  them. At the locked corners the same row is missed at ss_cold (11.74 mV,
+  CI run of 93a6fb6), where the passives are high as well.
+- pump_fine_step_min (at least 2.3 mV of trim) is missed at ss_cold_lowpass
+  with 2.183 mV. At the locked corners it is missed at fs_hot (2.23 mV).
+- decision_time (at most 2.5 ns, the drawn calcomp's row) reads 11.05 ns at
+  ss_cold_lowpass on the schematic: the uncalibrated cell decided the wrong way
+  at 5 mV there, so the figure is the next clock's decision. The row holds
+  the extracted cell at tt, ss_cold and ff_hot in its own configuration.
 
 Every other figure meets its limit at every crossing. The coarse steps, the
-largest fine step, the input noise, the decision changes and the decision time
-are within their limits, and row 15 still holds its weight. The trim reach
-(24.8 to 29.0 mV) has no limit.
+largest fine step, the input noise and the decision changes are within their
+limits, and row 15 still holds its weight. The trim reach (24.4 to 28.6 mV)
+has no limit. No block stops working at a crossing: every margin is positive,
+so an ideal comparator would read every MAC value right.
 
 6 Not run
 ---------
@@ -158,4 +151,5 @@ are within their limits, and row 15 still holds its weight. The trim reach
 The column, offset, drift, energy and sleep benches were not run at the
 crossings, so code errors, settling, residual offset, drift, energy and sleep
 current are not known there. No mismatch sample was drawn, and no figure comes
-from an extracted layout. No circuit was changed in answer to these misses.
+from an extracted layout. No circuit was changed in answer to these misses;
+signoff/pending lists them.

@@ -183,9 +183,9 @@ named.
     1.25 ns of the comparator clock in conversion and under 0.4 mV in
     calibration, and the residual offset sat at +4.6 to +6.7 mV at tap 1
     (16 samples). Each comparator now samples the tap onto a copy of its own
-    share of the top plate (325 fF) with the top plate's precharge phase, and
-    its negative input sits on that copy, so both inputs float on equal
-    capacitors through the decision. In calibration both inputs sit on such
+    share of the top plate (Ctop / 7, now 655 fF) with the top plate's
+    precharge phase, and its negative input sits on that copy, so both inputs
+    float on equal capacitors through the decision. In calibration both inputs sit on such
     copies (Calibration, input switches).
 
 4.12 Pump moved outside calibration

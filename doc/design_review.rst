@@ -8,13 +8,15 @@ Design review of the column plan
 The plan of the column was reviewed twice before design work, by readers who
 had no part in it and were given only the specification and the plan. Each
 finding below is a failing case worked through by hand, with its fix and the
-bench or run that covers it. The second review's cases carry the prefix R2.
+bench or run that covers it. The second review's cases carry the prefix R2,
+and the third review's, made on the column that first converted at tt, the
+prefix R3.
 State is *fixed* where the fix is in the design and its row is met in CI,
 *documented* where the fix is a rule at a port stated in the datasheet, and
 *open* where the fix is in the design but its row is not met or not run yet,
-which signoff/pending lists with its reason. The column bench now runs at
-every corner; it converts without error at tt only, so the cases at ss_cold
-and sf_cold stay open.
+which signoff/pending lists with its reason. Rows met here are met on the
+schematic of the column in the CI run of commit 93a6fb6; the column still
+simulates the calcomp's schematic, not its extracted layout.
 
 The findings are listed in the following table.
 
@@ -38,7 +40,7 @@ The findings are listed in the following table.
        gate-source voltage. The trim gain is the width ratio of the pairs.
      - offset bench at taps 1, 4 and 7 with its step figures; rows
        offset_residual and settle_clocks
-     - open
+     - fixed
    * - DR-2
      - Offset bench at tap 7 with the positive input on the whole top plate:
        kickback moves the tap by 18 mV, which calibration never sees, and the
@@ -47,7 +49,7 @@ The findings are listed in the following table.
      - Every single-comparator bench puts the comparator's own share of the top
        plate, Ctop / 7, on the positive input.
      - offset and drift benches; column bench codes at taps 1 and 7
-     - open
+     - fixed
    * - DR-3
      - Drift bench at ff_hot with a 200 fF hold capacitor and minimum-length
        switches: 7.5 mV of threshold drift in 20 us.
@@ -70,7 +72,7 @@ The findings are listed in the following table.
      - Driver well on VREF, sized from the pfet table at ss_cold, precharge
        released on the falling edge of clock 0.
      - column bench at ss_cold and sf_cold
-     - open
+     - fixed
    * - DR-6
      - ss_cold and sf_cold, comparators 2 and 3: transmission gates have a dead
        band near 0.75 to 0.95 V and lag the top plate by 10 to 30 mV.
@@ -78,7 +80,7 @@ The findings are listed in the following table.
      - Every transmission gate on a signal is sized at 0.85 V, ss_cold and
        1.62 V for a time constant under 0.5 ns.
      - column bench at ss_cold and sf_cold
-     - open
+     - fixed
    * - DR-7
      - Sleep at ff_hot: reset holds nearly 2 V across standard-Vt PMOS, about
        40 um of which exceed the 200 nA row.
@@ -93,7 +95,7 @@ The findings are listed in the following table.
      - The sequencer carries out a write in clock 0 of a conversion, or at once
        while the column is not converting.
      - column bench, which writes weights while converting
-     - open
+     - fixed
    * - DR-9
      - CI time: the plan left out samples and the gate-level sequencer, and a
        fault on the column row would cost 60 CPU minutes.
@@ -115,7 +117,7 @@ The findings are listed in the following table.
        moves neither against the other (Design notes, section 4.10).
      - ladder settling run (block run, tt and ss_cold); offset and drift
        benches; row settle_clocks
-     - open
+     - fixed
    * - R2-2
      - No rule stops the clock in sleep. A running clock costs a flop 2.6 uA,
        and a clock stopped with wake leaves the column awake.
@@ -148,7 +150,7 @@ The findings are listed in the following table.
      - The search voltage is sampled onto Ctop / 7 through a transistor switch
        that opens before the comparator clock rises.
      - offset and drift benches
-     - open
+     - fixed
    * - R3-1
      - Kickback differs between conversion and calibration: in conversion the
        floating top plate supplies all of its input gate's charge and the
@@ -161,7 +163,7 @@ The findings are listed in the following table.
        4/4 um, because the kick drops tens of mV across them and their
        mismatch entered the offset (Design notes, sections 4.11 to 4.15).
      - offset bench at every corner, 16 samples (row offset_residual)
-     - STATE_R31
+     - fixed
    * - R3-2
      - The trim cannot reach the offset at tap 7 at 1.62 V and the pump has no
        bound: the parked pump node shares its whole capacitance with the hold,
@@ -172,10 +174,12 @@ The findings are listed in the following table.
        width, so its trim stays within a factor of two of its centre gain over
        +-0.2 V. The latch's feed devices are lvt, which took the threshold
        spread at tap 7 at 1.62 V, 0 C and slow nfets from about 100 mV sigma
-       to 7 mV (Design notes, sections 4.13 and 4.16).
+       to 7 mV (Design notes, sections 4.13 and 4.16). The fine step away
+       from zero at the -0.2 V end is 2.23 mV of trim at fs_hot, just under
+       half its 4.6 mV nominal (signoff/pending).
      - steps bench at every corner (rows pump_coarse_step_min and _max,
        pump_fine_step_min and _max, trim_reach printed); offset bench
-     - STATE_R32
+     - open
    * - R3-3
      - The pump moves outside calibration: the direction latch was
        transparent in conversion and coarse fell while the pump nodes floated.
@@ -183,7 +187,7 @@ The findings are listed in the following table.
      - The direction and coarse latches open only while the pump nodes are
        parked in calibration (Design notes, section 4.12).
      - column bench, codes at every corner; read from the netlist
-     - STATE_R33
+     - fixed
    * - R3-4
      - The settle figure cannot show convergence: the rule took the first
        decision of the first good window, so every comparator read its first
@@ -202,8 +206,12 @@ The findings are listed in the following table.
      - Cu is 1.5 times larger (9.6 um square) and Cpad re-trimmed, so the
        non-MIM share of the top plate fell from 10 % to 7 %. MAC 14 now moves
        7.5 mV between tt and ff_hot, under the 8 mV budget but not well under.
+       The 4/4 um input switches of R3-1 then added 95 fF, so Cu became
+       11.1 um (254.9 fF). The margin is 21.4 mV at tt and ff_hot but 11.7 mV
+       at ss_cold, where taps 2 and 3 sit 4 to 5 mV low at the end of clock 1
+       for a reason not found (signoff/pending).
      - margin bench at every corner (row top_plate_margin)
-     - STATE_R35
+     - open
    * - R3-6
      - The write test cannot fail: the rows written while converting had
        x = 0, and the request in clock 3 came after the decision.
@@ -230,7 +238,7 @@ The findings are listed in the following table.
        calibration leaves for a 25 mV offset, and crosses the threshold in
        every conversion for 20 us.
      - drift bench at ff_hot, 4 samples (row offset_drift)
-     - STATE_R38
+     - fixed
    * - R3-9
      - Documents: drift and energy called met though the specification sets
        them on the extracted comparator, corner figures from an uncommitted
@@ -239,4 +247,4 @@ The findings are listed in the following table.
      - Every figure in the datasheet names its run and netlist; the clock
        input's charge is counted in the energy.
      - README, section 2; energy bench
-     - STATE_R39
+     - fixed

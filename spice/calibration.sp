@@ -16,14 +16,14 @@
 * calibration nulls is the one that conversion sees. A tap held by the ladder
 * took 4 to 9 mV less kick than the floating top plate.
 
-* Every input switch is 4/4 um (lvt), 3.9 kOhm at 0.85 V, ss_cold and 1.62 V.
-* The kick current of a decision drops tens of mV across these switches, so
-* the mismatch between the positive input's two switches (top in conversion,
-* copy in calibration) entered the offset after calibration: 6.1 mV at tap 4
-* in one sample with 2/2 um switches, 2.6 mV with 4/4 um and 2.3 mV with
-* 8/8 um (offset bench, tt, sample 4). The 4/8 um switches of the first cut
-* put 50 fF on the top plate per comparator and cut the gain to 0.75; a
-* 4/4 um switch adds about 2 fF.
+* Every input switch is 4/4 um (lvt), about half the 7.8 kOhm that a 2/2 um
+* switch gave at 0.85 V, ss_cold and 1.62 V (own sweep). The kick current of
+* a decision drops tens of mV across these switches, so the mismatch between
+* the positive input's two switches (top in conversion, copy in calibration)
+* entered the offset after calibration: 6.1 mV at tap 4 in one sample with
+* 2/2 um switches, 2.6 mV with 4/4 um and 2.3 mV with 8/8 um (offset bench,
+* tt, sample 4). Each comparator's input then loads the top plate with about
+* 47 fF, which the unit capacitor and Cpad allow for (Column switches).
 
 * top in conversion
 xtop_n     inp  cal_b  top   vss   sky130_fd_pr__nfet_01v8_lvt  w=4  l=0.15  as=1.16  ad=1.16  ps=8.58  pd=8.58
@@ -107,10 +107,11 @@ xbpre_p    bias  hpre_b  tap  well  sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=0.5  a
 
 * Each decision moves the hold node and MC1's gate (bias) by equal and opposite
 * packets, so the pair's common mode stays on the tap and only their
-* difference trims. A pair driven from one side changed its gain from 1.1 to
-* 0.03 of the input pair's over +-0.15 V of hold (frozen first stage at tt):
-* the side turned down leaves moderate inversion. Driven both ways it stays
-* within 25 % over +-0.2 V of difference, at every tap.
+* difference trims. A pair of 0.6 of the input pair's width driven from one
+* side changed its gain from 1.1 to 0.03 of the input pair's over +-0.15 V of
+* hold (frozen first stage at tt): the side turned down leaves moderate
+* inversion. Driven both ways the same pair stayed within 25 % over +-0.2 V of
+* difference, at every tap.
 
 * Each pump node is parked on the tap, then moved onto its node while its
 * plate swings by one supply. The node's whole capacitance also shares with

@@ -41,39 +41,54 @@ and control signals reach the blocks through sky130_fd_sc_hd buffers at transist
 
 ## 2 Results
 
-The figures below come from the schematic (no block is drawn yet), with the RTL sequencer in the loop through
-ngspice's d_cosim and Icarus.
+Every figure below comes from the schematic of the column, with the RTL sequencer in the loop through ngspice's
+d_cosim and Icarus, except the calcomp's decision time, which comes from its extracted layout. They were made by
+`bash .ci/run` on a clean clone of commit 93a6fb6 with an empty HOME (`signoff run` of signoff/calcomp.toml and
+signoff/wesmar.toml at the corners and seeds of the locked limits). The commit after it changes only
+signoff/pending, the documents and the plot. A row that is not met is listed in signoff/pending with its reason.
 
-The figures at tt, and those of the offset, drift, energy, sleep and noise rows, were made by `signoff run
-signoff/wesmar.toml` in `bash .ci/run` on a clean clone with an empty HOME, of commit 20ac2f4, at the corners and
-seeds of the locked limits. That run finished its spec check and was stopped in its planted-fault check, because
-two pending rows had nothing left under them; the next commit changes only signoff/pending, this section and the
-plot. signoff run judges the sampled column rows at tt alone. The figures at the other corners come from
-`signoff sim signoff/wesmar.toml column --corner C` on the same design before it was committed. A row that is not
-met is listed in signoff/pending with its reason.
+The specification sets offset_residual, offset_drift and energy_per_conversion on the extracted comparator. The
+calcomp is drawn, DRC-clean and LVS-matched, but the column's configuration still simulates its schematic, so
+these three rows are schematic figures (signoff/pending, calcomp_extracted).
 
 | Row | Limit | Result | Corner, samples | State |
 |---|---|---|---|---|
 | Code errors over the MAC values, typical corner | 0 | 0 of 23 conversions in both samples | tt, 2 samples | met |
-| Code errors over the MAC values, every corner | 0 | 0 and 0 at tt (CI run); ff_hot 1 and 1, ss_cold 0 and 6, sf_cold 1 and 5, fs_hot 0 and 0 (signoff sim) | all corners, 2 samples | met at tt, not met at three corners |
-| Clocks from wake-up to settled | at most 64 | 19 and 39 at tt (CI run); 19 to 39 at ff_hot, ss_cold and fs_hot, comparator 7 of one sf_cold sample never settled (signoff sim) | all corners, 2 samples | met at tt, not met at sf_cold |
-| Settling within 32 clocks (stretch) | at most 32 | 39 at tt | tt, 2 samples | printed, not met |
-| Residual offset after calibration, taps 1, 4, 7 | at most 5 mV | 4.59 to 9.36 mV, 13 of 16 samples above 5 mV | tt, 16 samples | not met |
-| Uncalibrated offset, same taps | printed | 5.49 to 18.09 mV | tt, 16 samples | printed |
-| Offset drift over 20 us | at most 1 mV | 0.027 to 0.208 mV, hold droop 0.154 to 0.168 mV | ff_hot, 4 samples | met |
-| Energy per conversion at 25 MS/s | at most 8 pJ | 5.72 pJ (vdd, vpre, vref, vladder; sequencer's own energy not included) | tt | met, sequencer pending |
-| Sleep current | at most 200 nA | 35.6 nA | ff_hot | met |
-| Input noise, estimate from .noise | at most 1 mV (stretch) | 0.42 to 0.55 mV rms | all five corners | met |
+| Code errors over the MAC values, every corner | 0 | 0 in every run | all corners, 2 samples | met |
+| Clocks from wake-up to settled | at most 64 | 26 in every run but sf_cold sample 2 (43, comparator 7) | all corners, 2 samples | met |
+| Settling within 32 clocks (stretch) | at most 32 | 43 at sf_cold sample 2, 26 elsewhere | all corners, 2 samples | printed, not met at sf_cold |
+| Residual offset after calibration, taps 1, 4, 7 | at most 5 mV | 0.60 to 2.92 (tt), 0.66 to 2.65 (ss_cold), 0.37 to 1.90 (ff_hot), 0.63 to 4.09 (sf_cold), 0.95 to 1.84 mV (fs_hot) | all corners, 16 samples | met on the schematic |
+| Uncalibrated offset, same taps | printed | 1.69 to 11.62 (tt), 2.74 to 9.34 (ss_cold), 1.17 to 10.45 (ff_hot), 2.68 to 10.79 (sf_cold), 3.61 to 9.18 mV (fs_hot) | all corners, 16 samples | printed |
+| Offset drift over 20 us, trim forced to 0.25 V | at most 1 mV | 0.004 to 0.076 mV, trim droop -0.023 to -0.027 mV | ff_hot, 4 samples | met on the schematic |
+| Energy per conversion at 25 MS/s | at most 8 pJ | 6.96 pJ (vdd, vpre, vref, vladder and the clock input; sequencer's own energy not included) | tt | met on the schematic, sequencer pending |
+| Sleep current | at most 200 nA | 52.5 nA | ff_hot | met |
+| Input noise, estimate from .noise | at most 1 mV (stretch) | 0.36 to 0.46 mV rms | all five corners | met |
+| Decision changes of one calcomp swept across its threshold (project row) | exactly 1 | 1 | tt | met |
+| Coarse pump step, mV of trim (project rows) | 11.4 to 45.6 | 18.8 to 30.0 | all five corners | met |
+| Fine pump step, mV of trim (project rows) | 2.3 to 9.2 | 2.23 to 6.28 (2.23 at fs_hot, away from zero at the -0.2 V end) | all five corners | not met at fs_hot |
+| Trim reach at +-0.2 V of trim (printed) | printed | 25.2 to 28.4 mV | all five corners | printed |
+| Top-plate margin before the decision (project row) | at least 17.8 mV | 21.4 (tt), 11.7 (ss_cold), 21.4 (ff_hot), 18.2 (sf_cold), 26.8 mV (fs_hot) | all five corners | not met at ss_cold |
+| Calcomp decision time at 5 mV, extracted (calcomp configuration) | at most 2.5 ns | 2.32 ns (tt), 1.86 ns (ff_hot), 12.73 ns at ss_cold, where +5 mV decided the wrong way and -5 mV took 5.0 to 5.7 ns | tt, ss_cold, ff_hot | not met at ss_cold |
 | Model agreement, sequencer bench and reset, flow | see limits | not built | | pending |
 
-In the same CI run the energy splits as 1.92 pJ from the ladder (vladder), 0.49 pJ from VREF (bottom plates) and
-3.31 pJ from vdd (comparators, clock gate, buffers and bitcells). vpre takes 0.02 pJ back, which counts as zero.
+In the same CI run the energy splits as 3.81 pJ from vdd (comparators, clock gate, buffers and bitcells), 1.93 pJ
+from the ladder (vladder), 0.93 pJ from VREF (bottom plates) and 0.30 pJ from the clock input. vpre takes 0.04 pJ
+back, which counts as zero. The larger unit capacitor (Design notes, section 2.5) raised the VREF share from
+0.49 pJ.
 
 ![Codes and calibration decisions of the column bench at tt](doc/column_tt.png)
 
 The plot shows the code read at each valid strobe of the column bench at tt in both samples of the same CI run
 against the code of its MAC value, and each comparator's decisions over the 64 calibration clocks (schematic).
 doc/plot_column.py makes it (`make plots`) from the column.dat files of a run.
+
+![Layout of the calibrated comparator](doc/calcomp_layout.png)
+
+The calcomp's layout (370.6 um by 24.7 um, 9030.6 um2) is drawn by layout/calcomp.py; doc/plot_layout.py makes
+the plot (`make layout-plot`). It places every device in one row, the common-centroid quads of the input and
+compensation pairs and the mirrored latch first, with the hold and bias capacitors and the two tap copies as
+interleaved halves beside the pump, and wires every net in met2 channels above and below the row. The channel
+wiring makes the extracted cell two to three times slower than the schematic (Design notes, section 7.7).
 
 ## 3 Ports
 
@@ -170,7 +185,8 @@ ff_hot.
 ## 6 Set-up and tests
 
 The project needs the tools of this machine kind: ngspice 45 with XSPICE and its ivlng d_cosim shim, Icarus
-Verilog 13, Python 3.11, the sky130A PDK under $PDK_ROOT, and `signoff`, the project's sign-off tool. Only a
+Verilog 13, Python 3.11, Magic, netgen and KLayout (for the calcomp's DRC, LVS and extraction), the sky130A PDK
+under $PDK_ROOT, and `signoff`, the project's sign-off tool. Only a
 last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is
 listed in signoff/pending.
 
@@ -182,7 +198,13 @@ in signoff/).
     make test
 
 `bash .ci/run` installs the system packages that it uses and then runs `make test`. The set-up makes a Python
-virtual environment in build/venv with numpy, scipy, pytest and matplotlib (for the datasheet plot), and builds the sequencer for Icarus.
+virtual environment in build/venv with numpy, scipy, pytest, matplotlib (for the datasheet plots) and gdstk (for
+the layout), builds the sequencer for Icarus and draws the calcomp (`make layout`). A column run at tt takes about
+20 minutes, because each of its two samples runs on one core; the column's configuration took 75 minutes on 8
+cores in the CI run of 93a6fb6.
+
+`make crossings` runs the short benches once at the crossings of the specification's ranges that the locked
+corners leave out, outside CI (crossings/crossings.toml; results in the Crossings document).
 
 ## 7 Files
 
@@ -192,10 +214,12 @@ virtual environment in build/venv with numpy, scipy, pytest and matplotlib (for 
 | rtl/ | the sequencer in SystemVerilog |
 | benches/ | ngspice benches, the stimulus generator and the column rig |
 | sizing/ | gm/ID and delay sweeps and their tables |
+| layout/ | the calcomp's layout script (gdstk) |
+| crossings/ | the configuration of the crossings, outside CI |
 | wesmar/ | measurements that the benches' post scripts use |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (column, calcomp), the locked limits and the pending list |
 | tests/ | pytest cases of the measurements and sizing scripts, their inputs, and the planted faults |
-| doc/ | the design review table and the design notes |
+| doc/ | the design review table, the design notes, the crossings and the plots with their generators |
 
 ## 8 Open items
 
