@@ -44,12 +44,12 @@ xcopy_n    copy_n  vss  sky130_fd_pr__cap_mim_m3_1 w=17.9 l=17.9
 
 * The copies follow the tap while sampling and float otherwise.
 * The kick of a decision returns at reset, so the sampling switch only
-* restores slow drift and can be small: 0.84 um, about 15 kOhm at ss_cold
-* (10 ns into 655 fF) against 160 ns of hold precharge at wake-up. Half-size
-* dummies on the copies, driven from the other phase, take back the charge
-* that the switch leaves on the copy when it opens. Without them the copy at
-* tap 4 rose by 3 to 5 mV at each release, which read as offset after
-* calibration (offset bench, tt).
+* restores slow drift and can be small: 0.84 um, of the order of 15 kOhm at
+* ss_cold (estimated, about 10 ns into 655 fF) against 160 ns of hold
+* precharge at wake-up. Half-size dummies on the copies, driven from the other
+* phase, take back part of the charge that the switch leaves on the copy when
+* it opens: a copy moves by -0.2 to -0.3 mV then (one calcomp in conversion,
+* tt, scratch deck).
 xsmp_pn    copy_p  sample    tap     vss   sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  as=0.244  ad=0.244  ps=2.26  pd=2.26
 xsmp_pp    copy_p  sample_b  tap     well  sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=0.35  as=0.244  ad=0.244  ps=2.26  pd=2.26
 xdum_pn    copy_p  sample_b  copy_p  vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  as=0.122  ad=0.122  ps=1.42  pd=1.42
