@@ -16,9 +16,9 @@ Wesmar calcomp delay bench: decision time at 5 mV overdrive
 * of the next clock. Each measured decision at +5 mV or -5 mV follows one at
 * 20 mV of the other sign, so that out must move in the measured clock. A
 * wrong decision shows as the crossing of the clock after, 10 ns later. The
-* comparator is not calibrated here, and at 1 mV its own offset decided the
-* sign, so the overdrive is 5 mV, above the 2 mV residual budget and the
-* cell's own offset without mismatch.
+* comparator is not calibrated here, so the overdrive is 5 mV, above the 2 mV
+* residual budget and the cell's own offset without mismatch (0.6 mV on the
+* schematic at ss_cold).
 .param tap = {vpre + 7.5 * vref / 18}
 .func level(k) {edge(k) - 4.7n}
 .param over = 5m
@@ -84,9 +84,14 @@ rtop      level    feed 100
 
 * The share is sampled with the tap copies and floats through the decision, as
 * the top plate does in the column, so that both inputs take their kickback
-* alike. The sampling gate is 4 um lvt, 0.8 ns into Ctop / 7.
-xsample_n top pre   feed 0   sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xsample_p top pre_b feed vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* alike. A 4 um gate left 27 % of each 25 mV level step unsettled at ss_cold,
+* so every decision repeated the one before it. At 24 um the share settles
+* within the window at every corner, and half-size dummies keep its release
+* injection under 0.5 mV.
+xsample_n top pre   feed 0   sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xsample_p top pre_b feed vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xdummy_n  top pre_b top  0   sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xdummy_p  top pre   top  vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 as=3.48 ad=3.48 ps=24.58 pd=24.58
 xshare    top 0 sky130_fd_pr__cap_mim_m3_1 w=17.9 l=17.9
 
 * ============================================================================
