@@ -97,7 +97,7 @@ CROSSINGS        := crossings/crossings.toml
 CROSSING_FIGURES := steps:coarse_trim_step_min_mv,coarse_trim_step_max_mv,fine_trim_step_min_mv,fine_trim_step_max_mv,trim_reach_mv \
                     noise:input_noise_mv flip:decision_changes margin:margin_mv,gain,weight15_v calcomp_delay:decision_ns
 
-crossings:
+crossings: layout
 	@rm -rf build/crossings && mkdir -p build/crossings
 	@md5sum spice/*.sp benches/*.sp benches/*.inc $(CROSSINGS) > build/crossings/sources.md5
 	@python3 -c 'import tomllib; c = tomllib.load(open("$(CROSSINGS)", "rb")); print("\n".join(b["name"] + " " + k["name"] for b in c["bench"] for k in c["corner"]))' \

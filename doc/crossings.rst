@@ -151,5 +151,16 @@ so an ideal comparator would read every MAC value right.
 The column, offset, drift, energy and sleep benches were not run at the
 crossings, so code errors, settling, residual offset, drift, energy and sleep
 current are not known there. No mismatch sample was drawn, and no figure comes
-from an extracted layout. No circuit was changed in answer to these misses;
-signoff/pending lists them.
+from an extracted layout. signoff/pending lists the misses.
+
+7 Changes since the recorded run
+--------------------------------
+
+Two of the misses were traced after the run above, and `make crossings` has
+not been run again since. The fine pump plates are now 1.3 um (Design notes,
+section 4.17), and a scratch copy of this configuration then read a smallest
+fine step of 2.99 mV at ss_cold_lowpass (steps bench, schematic). The delay
+bench's wrong decisions came from its own top-plate sampler, which left 27 %
+of each level step unsettled at ss_cold (Design notes, section 7.8); after
+its fix the schematic decides in 1.32 ns at ss_cold at 5 mV, and the crossing
+itself was not run again. The margin misses stand.

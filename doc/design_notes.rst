@@ -77,6 +77,21 @@ named.
     4 to 5 mV below their operating point at the end of clock 1 at ss_cold,
     for a reason not yet found.
 
+2.7 Gain lost to the drawn comparators
+    With the extracted calcomps the margin bench at tt read a gain of 0.839
+    and a margin of -15.3 mV: the cell's wiring on its positive input and on
+    the top plate's track added about 37 fF to the top plate in each
+    comparator (inp 21.6 fF, top 19.3 fF, signoff extract). The input
+    switches now sit next to the core and the top plate runs alone in its
+    band, which left 13.3 and 5.5 fF and a gain of 0.8655 (margin bench, tt,
+    extracted). Cpad was re-trimmed from 9.3 to 5.55 um square for the
+    444 fF of Cpar that this leaves, and the gain read 0.887 with a margin
+    of 20.2 mV (margin bench, tt, extracted). The same cell gave 8.6 mV at
+    ss_cold (gain 0.897) and 17.7 mV at ff_hot (0.875), because 9.7 % of the
+    top plate no longer follows the MIM corner. The column's configuration
+    still simulates the calcomp's schematic (section 7.14), so Cpad stays
+    9.3 um square there.
+
 3 Bitcell
 ---------
 
@@ -252,6 +267,24 @@ named.
     (2/0.35 um): sigma 7 mV at sf_cold, 5.6 mV at ss_cold, 6 mV at tt, fs_hot
     and ff_hot, and every threshold within 14 mV.
 
+4.17 Fine step away from zero too small
+    With fine plates of 1.25 and 1.0 um the step away from zero read
+    2.23 mV of trim at fs_hot (tap 7, +0.19 V of trim), against 5.49 mV
+    towards zero, and 2.183 mV at ss_cold_lowpass (steps bench, schematic,
+    CI run and crossings run of 93a6fb6). Each pump node sits on the tap
+    while parked and joins the hold or bias when the move switches close,
+    0.1 V away at 0.2 V of trim. The node carries about 8.4 fF, 6.6 fF of it
+    in its two plates, so each fine step pulled the trim back towards zero by
+    about 1.6 mV against a packet of 3.9 to 4.2 mV at 1.62 V. Shorter fine
+    switches (0.15 um nfet, 0.35 um pfet) took only 0.1 to 1.1 fF off the
+    node and read 2.15 mV at fs_hot. The larger fine plates are now 1.3 um,
+    which raises the packet difference from 1.28 to 1.56 fF and the nominal
+    fine step from 4.6 to about 5.7 mV of trim at 1.8 V. The fine step then
+    read 3.08 to 7.35 mV at the five corners and 2.99 to 6.34 mV at
+    ss_cold_lowpass, and the residual offset after calibration 0.65 to
+    3.05 mV at tt and 0.55 to 2.26 mV at fs_hot (steps and offset benches,
+    schematic, 16 samples for the offset).
+
 5 Sequencer
 -----------
 
@@ -368,6 +401,35 @@ named.
     sequencer does from wake-up, and the uncalibrated search runs after a
     second hold precharge at the end of the run.
 
+6.9 Settling figure stuck at the first calibration clock
+    The rule counted from the first decision of the first good window, and
+    a window of eight with two reversals can open with six steps one way, so
+    every comparator read its first calibration clock (19). The count now
+    ends at the last decision of that window (column bench, tt: 26 and 45
+    clocks on the design of that run).
+
+6.10 Write test could not fail
+    The rows written while converting had their inputs low, so writing early
+    changed no code. Rows 5 and 10 are now written while active, with
+    requests starting in clocks 1 and 2 (column bench, tt: codes 3, 4, 4
+    and 5 as expected in both samples).
+
+6.11 References were ideal sources
+    They now reach the ports through 10 Ohm with 100 pF there. In a copy of
+    the column bench at tt, VREF drooped 4.5 mV at most and was within
+    1.7 uV at the end of clock 1.
+
+6.12 Clock energy left out
+    The energy now counts the charge that the clock source delivers, at vdd,
+    because a pulse source returns its stored energy on each falling edge
+    and its product of voltage and current reads near zero. It adds about
+    0.3 pJ (energy bench, tt).
+
+6.13 Comparisons in nutmeg let
+    In a .control let, < and > are read as file redirection (the log says
+    "1p: No such file or directory"). The benches use lt and gt there; if
+    conditions are not affected.
+
 7 Layout
 --------
 
@@ -415,48 +477,98 @@ named.
     and ff_hot, against 1.14, 1.91 and 0.87 ns for the schematic (delay
     bench, before the lvt feeds of note 4.16), and in the offset bench at tt
     calibration did not converge on it (residual 15.1 to 34.4 mV in two
-    samples, against 1.9 to 3.2 mV on the schematic). Not fixed: the core
-    needs to be placed and wired by hand, close together, before the column
-    can switch to the extracted cell.
+    samples, against 1.9 to 3.2 mV on the schematic). The core is now drawn
+    by hand (section 7.10) and the calibration's gates sit in a row of their
+    own (sections 7.12 and 7.13); the extracted cell decides in 1.44 and
+    2.23 ns at tt and ss_cold (delay bench, 5 mV) and calibrates to 0.60 and
+    1.48 mV in two samples at tt (offset bench, extracted).
 
-7.8 Overdrive inside the cell's own offset
-    At 1 mV the uncalibrated cell decided wrongly at every corner, on the
-    schematic too, so the delay bench read the next clock's decision. The
-    bench now drives 5 mV. A 4.4 kOhm tap divider had let the comparator's
-    switches lift the tap by 1.8 mV; it is now 44 Ohm.
+7.8 Delay bench read the decision before
+    At 1 mV, and at 5 mV at ss_cold, every decision of the delay bench
+    repeated the one before it, on the schematic too (11.2 ns at ss_cold,
+    schematic). The bench's 4 um sampler left 27 % of each 25 mV level step
+    on the top plate's share at ss_cold, so the share sat on the wrong side
+    of the tap. A 24 um sampler with half-size dummies settles within the
+    window at every corner and lands within 0.5 mV of the level; the
+    schematic then decides in 0.94, 1.32 and 0.80 ns at tt, ss_cold and
+    ff_hot at 5 mV, and in 1.59 ns at ss_cold at 1 mV. The row keeps 5 mV,
+    above the residual budget. A 4.4 kOhm tap divider had let the
+    comparator's switches lift the tap by 1.8 mV; it is now 44 Ohm.
 
 7.9 KLU and rshunt on the extracted netlist
     With rshunt = 1e15 and KLU, the extracted offset bench stopped with
     "timestep too small" at 20.6 to 80.6 ns, depending on the layout
-    revision. Sparse with rshunt, or KLU without it, ran through. Not fixed:
-    it must be settled before the column switches to the extracted cell.
+    revision. Sparse with rshunt, or KLU without it, ran through. rshunt is
+    there for a floating pump node of the schematic (section 6.6); the runs
+    on the extracted cell in sections 7.10 to 7.14 used KLU without it.
 
-6.9 Settling figure stuck at the first calibration clock
-    The rule counted from the first decision of the first good window, and
-    a window of eight with two reversals can open with six steps one way, so
-    every comparator read its first calibration clock (19). The count now
-    ends at the last decision of that window (column bench, tt: 26 and 45
-    clocks on the design of that run).
+7.10 Comparator core drawn by hand
+    The comparator's 33 devices are placed and wired by hand in a 22.2 um
+    by 18.8 um cell, mirrored about the axis of the quads. Extracted wiring
+    is 3.9 fF on each first-stage node and on each latch node, 1.45 fF on
+    each latch source, 3.1 fF on decision and decision_b and 0.8 fF on
+    ready, each pair within 0.08 fF. At 5 mV the extracted core decides in
+    1.13, 1.56 and 0.97 ns at tt, ss_cold and ff_hot, against 0.88, 1.16
+    and 0.78 ns for the schematic (core delay deck, ideal inputs, no
+    mismatch). Each first-stage net spans 14 um from the outer drain of one
+    ABBA strip to the middle drain of the other, and the set-reset and ready
+    gate inputs cost each latch node a second track, so the nodes stay near
+    4 fF rather than 3. In the first cut nothing lay between the clock track
+    and first_p left of the precharge row, and the extracted core read
+    +0.25 mV as negative in every clock (tt, no mismatch); a mirrored well
+    track there balanced the couplings at 0.124 and 0.118 fF.
 
-6.10 Write test could not fail
-    The rows written while converting had their inputs low, so writing early
-    changed no code. Rows 5 and 10 are now written while active, with
-    requests starting in clocks 1 and 2 (column bench, tt: codes 3, 4, 4
-    and 5 as expected in both samples).
+7.11 Pump nodes drawn under their switches
+    Each pump node's move and park switches now share one diffusion, with
+    the node as its middle terminal, the n and p strips sit on either side
+    of one n-well edge, and the node's capacitors lie right below them. The
+    two top plates of a fine node drop into one gap between them, so that
+    the node couples alike to both plate drivers (0.43 and 0.40 fF, against
+    0.73 and 0.45 fF before), and every pump node runs alone between ground
+    tracks, because p and q nodes move in opposite directions and 1.8 fF
+    between them took a share of each packet. Wiring fell from 15.9 to 3.8 fF
+    on the fine nodes and from 13.5 to 5.4 and 6.1 fF on the coarse ones
+    (signoff extract of the calcomp configuration).
 
-6.11 References were ideal sources
-    They now reach the ports through 10 Ohm with 100 pF there. In a copy of
-    the column bench at tt, VREF drooped 4.5 mV at most and was within
-    1.7 uV at the end of clock 1.
+7.12 Calibration gates in a row of their own
+    In one row of 190 devices the pump's timing gates sat 150 um from the
+    switches that they drive. The switches and the core now form the lower
+    row and the gates an upper row, drawn mirrored about the channel that
+    both share, with devices that share a terminal chained on one
+    diffusion. The tracks are assigned by hand in a table: a net with a pin
+    in the lower row must lie below every net whose upper-row pin shares its
+    column, and the script stops on any track that two nets overlap, any
+    column where two stubs meet and any track over the core. The upper row
+    takes its supplies from rails on its outer side. The cell is 263 um by
+    33 um.
 
-6.12 Clock energy left out
-    The energy now counts the charge that the clock source delivers, at vdd,
-    because a pulse source returns its stored energy on each falling edge
-    and its product of voltage and current reads near zero. It adds about
-    0.3 pJ (energy bench, tt).
+7.13 Pump timing too slow for its wiring
+    With minimum-width gates the drawn cell hung 20 to 40 fF of wire on
+    park, move, the plate nets and dir, and the extracted pump sequence ran
+    about 5 ns behind the falling clock, into the next decision: both steps
+    of a pair moved the trim the same way (steps bench, tt, extracted,
+    coarse 1.8 and -4.8 mV at +0.2 V). The same netlist with its wiring cut
+    to 30 % stepped as the schematic, so the load was the cause. The timing
+    gates and plate drivers are now 2 um p and 1 um n; the extracted steps
+    then read 18.2 to 28.6 mV coarse and 1.4 to 6.1 mV fine (steps bench,
+    tt, extracted, no mismatch), and the schematic's are unchanged (21.5 to
+    30.0 and 2.7 to 6.3 mV).
 
-6.13 Comparisons in nutmeg let
-    In a .control let, < and > are read as file redirection (the log says
-    "1p: No such file or directory"). The benches use lt and gt there; if
-    conditions are not affected.
+7.14 Extracted pump too slow at ss_cold
+    With the timing gates at 2 um and 1 um the extracted cell steps as the
+    schematic at tt (coarse 19.7 to 30.4 mV, fine 2.63 to 7.22 mV, steps
+    bench, extracted) and calibrates there (residual 0.60 and 1.48 mV, offset
+    bench, tt, two samples, extracted), but at 1.62 V its steps go the wrong
+    way: at ss_cold both coarse steps at +0.2 V lowered the trim, and at
+    fs_hot the fine step away from zero at -0.2 V was 0.35 mV. The whole
+    sequence runs about 2.5 ns behind the schematic's at ss_cold: the
+    decision comes 3.5 ns after the clock, the plates flip for a new
+    direction 1.5 ns later, and the pump node has not come back to the tap
+    when the move switches close; the plates then return while the next
+    decision is being made. A 24 um header and a 20 um decoupling plate on
+    the awake rail (it sagged by 100 to 170 mV at tt) cut the coarse error
+    but did not remove it (steps bench, ss_cold, extracted). Not fixed: the
+    pump's timing needs about twice the speed at ss_cold with the drawn
+    wiring, or more time between a direction change and the move. Until
+    then the column's configuration simulates the calcomp's schematic.
 

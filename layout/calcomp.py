@@ -8,10 +8,13 @@ import pathlib
 
 import gdstk
 
+import comparator_core
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "spice" / "calcomp.sp"
 OUTPUT = ROOT / "build" / "gds" / "calcomp.gds"
 TOP = "calcomp"
+CORE_PREFIX = "xcore/"
 
 # ============================================================================
 # Layers (GDS layer, datatype)
@@ -53,7 +56,6 @@ ENDCAP = 0.13          # poly beyond diffusion
 IMPLANT = 0.125        # nsdm and psdm around diffusion
 VT = 0.18              # lvtn and hvtp around the gates
 FINGER_MAX = 2.0       # widest finger; wider devices are split
-MIN_WIDTH = 0.42       # narrowest finger, as nfet_01v8_lvt's models allow
 TRACK_PITCH = 0.46     # met2 tracks in both channels
 TRACK_HALF = 0.07      # minimum width; vias get pads of their own
 SPAN_GAP = 0.7         # between two nets that share a track
@@ -128,71 +130,184 @@ def flatten(subcircuits, name, nets, prefix=""):
 # Placement tables
 # ============================================================================
 
-# The common-centroid quads come first: the input and compensation pairs of
-# four fingers each (two or one where a finger would be narrower than the
-# models allow), the ABBA strips left of the quads' middle and the BAAB strips
-# right of it, each strip between two dummies. The latch follows,
-# mirrored about one axis with a substrate tap on it: the devices on latch_p
-# and first_p left of it, their partners on latch_n and first_n right of it
-# in reverse order. The gates of the set-reset latch and of the ready gate
-# that the latch drives are part of the mirrored halves, so that the latch
-# nodes stay short. The rest of the set-reset latch and the output close the
-# run.
-CORE = [
-    ("n_lvt", ["tap", ("quad", "xcore/xtrim_p", "xcore/xtrim_n", "abba"),
-               ("quad", "xcore/xin_p", "xcore/xin_n", "abba"), "tap",
-               ("quad", "xcore/xin_p", "xcore/xin_n", "baab"),
-               ("quad", "xcore/xtrim_p", "xcore/xtrim_n", "baab"), "tap"]),
-    ("n", ["xcore/xtail"]),
-    ("p", ["xcore/xrdy_p1", "xcore/xclr_p1"]),
-    ("p_lvt", ["xcore/xfeed_p"]),
-    ("p", ["xcore/xload_p", "xcore/xreset_p"]),
-    ("n", ["tap", "xcore/xrdy_n1", "xcore/xclr_n1", "xcore/xkeep_p", "xcore/xclear_p",
-           "xcore/xdrain_p", "tap", "~xcore/xdrain_n", "~xcore/xclear_n",
-           "~xcore/xkeep_n", "~xcore/xset_n1", "~xcore/xrdy_n2"]),
-    ("p", ["~xcore/xreset_n", "~xcore/xload_n"]),
-    ("p_lvt", ["~xcore/xfeed_n"]),
-    ("p", ["~xcore/xset_p1", "~xcore/xrdy_p2", "xcore/xclr_p2", "xcore/xset_p2",
-           "xcore/xrdyi_p", "xcore/xclk_p", "xout_p", "xtrim/xdl_p"]),
-    ("n", ["xcore/xclr_n2", "xcore/xset_n2", "xcore/xrdyi_n", "xcore/xclk_n",
-           "xout_n", "xout_rest", "xtrim/xdl_n"]),
+# The lower row holds the calcomp's switches, right of the comparator core
+# (layout/comparator_core.py). Each pump node's move and park switches share one
+# diffusion, with the node as its middle terminal, and the n and p strips of
+# one node sit on either side of an n-well edge, the fine nodes nearest it.
+# The hold side and MC1's side mirror each other about the middle of the
+# n-well, and each node's capacitors are drawn right below its
+# switches, so that the node carries a few um of wire rather than a track
+# along the row (Design notes, section 7.5).
+PUMP = [
+    ("n_lvt", ["tap", ("chain", "xtrim/xcmove_n", "xtrim/xcpark_n"),
+               ("chain", "xtrim/xfmove_n", "xtrim/xfpark_n")]),
+    ("p_lvt", [("chain", "xtrim/xfmove_p", "xtrim/xfpark_p"),
+               ("chain", "xtrim/xcmove_p", "xtrim/xcpark_p"),
+               ("chain", "xtrim/xqcmove_p", "xtrim/xqcpark_p"),
+               ("chain", "xtrim/xqfmove_p", "xtrim/xqfpark_p")]),
+    ("n_lvt", [("chain", "xtrim/xqfmove_n", "xtrim/xqfpark_n"),
+               ("chain", "xtrim/xqcmove_n", "xtrim/xqcpark_n"), "tap"]),
+]
+PUMP_CAPACITORS = {
+    "xtrim/p_fine":   ["xtrim/xfine", "xtrim/xfine_b"],   # top plates drop into one gap
+    "xtrim/q_fine":   ["xtrim/xqfine", "xtrim/xqfine_b"],
+    "xtrim/p_coarse": ["xtrim/xcoarse"],
+    "xtrim/q_coarse": ["xtrim/xqcoarse"],
+}
+
+# The calibration's switches follow the core in the lower row: the input
+# switches, the copies' sampling, the hold precharge and the pump, every
+# device whose nets run in the matched channel below that row.
+SWITCHES = [
+    ("p_lvt", ["xtrim/xtop_p", "xtrim/xcal_p", "xtrim/xinn_p"]),
+    ("n_lvt", ["xtrim/xinn_n", "xtrim/xcal_n", "xtrim/xtop_n",
+               "xtrim/xsmp_pn", "xtrim/xdum_pn", "xtrim/xsmp_ph", "xtrim/xsmp_nh",
+               "xtrim/xdum_nn", "xtrim/xsmp_nn"]),
+    ("p_lvt", ["xtrim/xsmp_pp", "xtrim/xdum_pp", "xtrim/xdum_np", "xtrim/xsmp_np",
+               "xtrim/xpre_p", "xtrim/xbpre_p"]),
+    ("n_lvt", ["xtrim/xpre_n", "xtrim/xbpre_n"]),
 ]
 
-# Every other device follows in the schematic's order, in chunks of a few
-# gates whose n and p segments sit side by side, so that the input switches
-# come first and each gate of the pump logic stays short. A device that a
-# table names but the schematic lacks is skipped.
-CHUNK = 12
+# The gates sit in an upper row, drawn mirrored about the channel that both
+# rows share, a group to a function with each group's n and p devices on
+# either side of one n-well edge. The direction latch and the output come
+# first, next to the core's decision nodes, then the pump's timing and the
+# gates it drives above the pump, the plate drivers, and the switch drivers
+# above the switches.
+# Devices that share a terminal are chained on one diffusion.
+GATES = [
+    # Direction latch and output
+    ("n", ["xout_rest", "xout_n", ("chain", "xtrim/xdl_n", "xtrim/xdk_n"),
+           ("chain", "xtrim/xdli_n", "xtrim/xdlb_n")]),
+    ("p", [("chain", "xtrim/xdli_p", "xtrim/xdlb_p"), ("chain", "xtrim/xdl_p", "xtrim/xdk_p"),
+           "xout_p"]),
+    # Move and park timing
+    ("p", [("chain", "xtrim/xarmi_p", "xtrim/xarm_p1", "xtrim/xarm_p2"),
+           ("chain", "xtrim/xmd1_p", "xtrim/xmov_p1", "xtrim/xmov_p2"),
+           ("chain", "xtrim/xmd2_p", "xtrim/xmd3_p"),
+           ("chain", "xtrim/xmd4_p", "xtrim/xprk_p1", "xtrim/xprk_p2"),
+           ("chain", "xtrim/xpd1_p", "xtrim/xwt_p1", "xtrim/xwt_p2"), "xtrim/xpd2_p"]),
+    ("n", ["xtrim/xpd2_n", ("chain", "xtrim/xpd1_n", "xtrim/xwt_n1", "xtrim/xwt_n2"),
+           ("chain", "xtrim/xmd4_n", "xtrim/xprk_n1", "xtrim/xprk_n2"),
+           ("chain", "xtrim/xmd2_n", "xtrim/xmd3_n"),
+           ("chain", "xtrim/xmd1_n", "xtrim/xmov_n1", "xtrim/xmov_n2"),
+           ("chain", "xtrim/xarmi_n", "xtrim/xarm_n1", "xtrim/xarm_n2")]),
+    # Swing latch, coarse gating, park_cal and the coarse latch
+    ("n", [("chain", "xtrim/xsws_n1", "xtrim/xsws_n2", "xtrim/xswr_n1", "xtrim/xswr_n2"),
+           ("chain", "xtrim/xmcg_n1", "xtrim/xmcg_n2"), "xtrim/xmcgi_n",
+           ("chain", "xtrim/xscg_n1", "xtrim/xscg_n2"), "xtrim/xscgi_n",
+           ("chain", "xtrim/xpc_n1", "xtrim/xpc_n2"), "xtrim/xpci_n",
+           ("chain", "xtrim/xcl_n", "xtrim/xck_n"), ("chain", "xtrim/xcli_n", "xtrim/xclb_n")]),
+    ("p", [("chain", "xtrim/xcli_p", "xtrim/xclb_p"), ("chain", "xtrim/xcl_p", "xtrim/xck_p"),
+           ("chain", "xtrim/xpci_p", "xtrim/xpc_p1", "xtrim/xpc_p2"),
+           ("chain", "xtrim/xscgi_p", "xtrim/xscg_p1", "xtrim/xscg_p2"),
+           ("chain", "xtrim/xmcgi_p", "xtrim/xmcg_p1", "xtrim/xmcg_p2"),
+           ("chain", "xtrim/xsws_p2", "xtrim/xsws_p1", "xtrim/xswr_p1", "xtrim/xswr_p2")]),
+    # Plate drivers
+    ("p", [("chain", "xtrim/xsf_p1", "xtrim/xsf_p3", "xtrim/xsf_p4", "xtrim/xsf_p2"),
+           ("chain", "xtrim/xsci_p", "xtrim/xsfi_p"),
+           ("chain", "xtrim/xsc_p1", "xtrim/xsc_p3", "xtrim/xsc_p4", "xtrim/xsc_p2")]),
+    ("n", [("chain", "xtrim/xsc_n2", "xtrim/xsc_n1", "xtrim/xsc_n3", "xtrim/xsc_n4"),
+           ("chain", "xtrim/xsfi_n", "xtrim/xsci_n"),
+           ("chain", "xtrim/xsf_n2", "xtrim/xsf_n1", "xtrim/xsf_n3", "xtrim/xsf_n4")]),
+    # Switch drivers
+    ("n", [("chain", "xtrim/xcali_n", "xtrim/xhpri_n"),
+           ("chain", "xtrim/xsmp_n2", "xtrim/xsmp_n3"),
+           ("chain", "xtrim/xsmp_n1", "xtrim/xsmpi_n"), "xtrim/xclki_n"]),
+    ("p", [("chain", "xtrim/xclki_p", "xtrim/xsmpi_p"),
+           ("chain", "xtrim/xsmp_p1", "xtrim/xsmp_p2", "xtrim/xsmp_p3"), "xtrim/xhpri_p",
+           "xtrim/xcali_p"]),
+    # Sleep header
+    ("p_hvt", ["xheader"]),
+]
 
-# The pump capacitors come first, next to the pump switches, then hold and
-# MC1's gate capacitor as interleaved halves (ABBA) over the pump, the two
-# input sampling capacitors as interleaved halves too, and the decoupling of
-# the awake rail. Capacitors that no group names are pump capacitors, drawn
-# whole. A group whose devices are not all in the schematic is left out, and
-# its capacitors are drawn whole among the pump capacitors.
+# Below the lower row, right of the pump capacitors: the two input sampling
+# capacitors as interleaved halves (ABBA), hold and MC1's gate capacitor as
+# interleaved halves, and the decoupling of the awake rail. Capacitors that no
+# group names are drawn whole at the head of the line, as is a group whose
+# devices are not all in the schematic.
 CAPACITORS = [
-    ("split", ["xtrim/xhold", "xtrim/xbias"]),
     ("split", ["xtrim/xcopy_p", "xtrim/xcopy_n"]),
+    ("split", ["xtrim/xhold", "xtrim/xbias"]),
     ("whole", ["xdecap"]),
 ]
 
-# Matched pairs run in a channel of their own below the row, each pair between
-# two ground tracks with its two nets side by side: the nets that regenerate
-# or integrate nearest the row, then the nets that float or sample, the pump
-# nodes among them. The ground tracks are the substrate's only route, and
-# the channel above the row holds every other net.
+# Matched and floating nets run in a channel of their own below the lower
+# row, in bands of a ground track and one or two nets: the comparator's
+# inputs and the fine pump nodes nearest the row, then the top plate and the
+# coarse pump nodes, the tap, the copies and the hold pair. Each pump node
+# runs alone between its ground tracks, because the packets of p and q nodes
+# move in opposite directions and 1.8 fF between the fine pair took a share
+# of each. The top plate runs alone too, so that it carries 5.5 fF of wire in
+# each comparator rather than the tap's whole span. The ground tracks are the
+# substrate's only route, and the channel above the lower row holds every
+# other net.
 GROUND = "vss"
-PAIRS = [
-    ("xcore/latch_p", "xcore/latch_n"),
-    ("xcore/source_p", "xcore/source_n"),
-    ("xcore/first_p", "xcore/first_n"),
-    ("inp", "inn"),
-    ("hold", "bias"),
-    ("xtrim/p_fine", "xtrim/q_fine"),
-    ("xtrim/p_coarse", "xtrim/q_coarse"),
-    ("xtrim/copy_p", "xtrim/copy_n"),
-    ("top", "tap"),
+
+# The upper row takes its supplies and substrate from rails on its outer
+# side, so that their stubs never share a column with a signal's. The core's
+# supply pads reach the same rails, and straps past the right end join them
+# to the nets' tracks in the channels.
+RAILS = {"vss": "vss@upper", "awake": "awake@upper", "vdd": "vdd@upper"}
+LOWER_BANDS = [
+    [("inp", "inn"), ("xtrim/p_fine",), ("xtrim/q_fine",)],
+    [("top",), ("xtrim/p_coarse",)],
+    [("xtrim/q_coarse",)],
+    [("tap",)],
+    [("xtrim/copy_p", "xtrim/copy_n")],
+    [("hold", "bias")],
 ]
+PAIRS = [pair for band in LOWER_BANDS for pair in band]
+
+# Tracks of the channel between the rows, from the lowest up. A net with a
+# pin in the lower row must lie below every net whose pin in the upper row
+# shares its column, so the lower row's supply comes first, then the nets
+# that reach both rows (the switches' and the pump's controls and the plate
+# drivers), and above them the nets of the upper row alone. Nets on the core's
+# upper pads lie above the core.
+UPPER_TRACKS = [
+    ["vdd"],
+    ["cal", "awake"],
+    ["hpre"],
+    ["xtrim/sample"],
+    ["xtrim/sample_b"],
+    ["xtrim/hpre_b"],
+    ["xtrim/park"],
+    ["xtrim/park_b"],
+    ["xtrim/move"],
+    ["xtrim/move_b"],
+    ["xtrim/move_coarse"],
+    ["xtrim/move_coarse_b"],
+    ["xtrim/step_fine"],
+    ["xtrim/step_fine_b"],
+    ["xtrim/cal_b"],
+    ["xtrim/step_coarse"],
+    ["xtrim/step_coarse_b"],
+    ["out", "xtrim/arm_mid", "xtrim/mov_mid", "xtrim/prk_mid", "xtrim/wt_mid", "xtrim/mcg_mid",
+     "xtrim/scg_mid", "xtrim/pc_mid", "coarse", "xtrim/sws_mid", "xtrim/swr_mid", "xtrim/sf_mid",
+     "xtrim/sc_mid", "xtrim/sc_a", "xtrim/sc_b", "xtrim/sf_a", "xtrim/sf_b", "xtrim/smp_low",
+     "pre"],
+    ["xtrim/hold_dir", "xtrim/arm_b", "xtrim/swing", "xtrim/clk_b"],
+    ["xtrim/arm", "xtrim/swing_b", "xtrim/smp_mid"],
+    ["xtrim/move_slow", "xtrim/coarse_held"],
+    ["xtrim/move_later", "xtrim/swing_coarse_b"],
+    ["xtrim/wait", "xtrim/swing_coarse"],
+    ["xtrim/park_late"],
+    ["xtrim/move_late"],
+    ["xtrim/dir"],
+    ["xtrim/dir_b"],
+    ["xtrim/park_cal"],
+    ["xtrim/park_cal_b"],
+    ["xtrim/hold_coarse"],
+    ["xtrim/coarse_b"],
+    ["sleep"],
+    ["decision_b"],
+    ["ready"],
+    ["clk"],
+]
+
+# Rails beyond the upper row, from the row outwards
+OUTER_RAILS = ["vss@upper", "awake@upper", "vdd@upper"]
 
 FLAVOURS = {
     "sky130_fd_pr__nfet_01v8": "n",
@@ -219,10 +334,14 @@ class Layout:
         self.pins = []      # (x, net, y) on a pin line, met1 to the track
         self.drops = []     # (x, net, kind, plate_y) from the capacitors
         self.below = set()  # nets routed in the channel below the row
+        self.mirror = None  # y of the axis that the upper row is drawn about
+
+    def flip(self, y):
+        return y if self.mirror is None else self.mirror - y
 
     def rect(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
-        y0, y1 = sorted((snap(y0), snap(y1)))
+        y0, y1 = sorted((snap(self.flip(y0)), snap(self.flip(y1))))
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1),
                                       layer=layer[0], datatype=layer[1]))
 
@@ -230,6 +349,8 @@ class Layout:
         self.rect(layer, x - half_x, y - half_y, x + half_x, y + half_y)
 
     def pin_y(self, net):
+        if self.mirror is not None:
+            return PIN_LOW if net in RAILS else PIN_Y
         return PIN_LOW if net in self.below else PIN_Y
 
     def cut_column(self, x, y0, y1, ends):
@@ -246,7 +367,9 @@ class Layout:
     def pin(self, x, net, y):
         self.box(MCON, x, y, CUT / 2, CUT / 2)
         self.box(MET1, x, y, CUT / 2 + 0.03, CUT / 2 + 0.06)
-        self.pins.append((snap(x), net, y))
+        if self.mirror is not None and net in RAILS:
+            net = RAILS[net]
+        self.pins.append((snap(x), net, self.flip(y)))
 
 
 # ============================================================================
@@ -298,58 +421,37 @@ def fingers(device):
     return max(1, math.ceil(device["w"] / FINGER_MAX - 1e-9))
 
 
-def device_strip(device, mirrored):
+def device_strip(device):
     """Nodes and gates of a device drawn as alternating source and drain."""
     drain, gate, source, _ = device["pins"]
     count = fingers(device)
     nodes = [source if i % 2 == 0 else drain for i in range(count + 1)]
-    if mirrored:
-        nodes = nodes[::-1]
     return nodes, [gate] * count, device["w"] / count
 
 
-def quad_fingers(device):
-    """Fingers of each device of a quad: four, or fewer where too narrow."""
-    for count in (4, 2, 1):
-        if device["w"] / count >= MIN_WIDTH:
-            return count
-    raise SystemExit(f"{device['name']} is narrower than {MIN_WIDTH} um")
-
-
-def quad_strip(a, b, order):
-    """Half of a common-centroid pair: ABBA or BAAB, AB or BA, A or B.
-
-    Neighbouring fingers of one device share their drain, of two devices the
-    common source.
-    """
-    drain_a, gate_a, source, _ = a["pins"]
-    drain_b, gate_b, source_b, _ = b["pins"]
-    if source != source_b or a["w"] != b["w"] or a["l"] != b["l"]:
-        raise SystemExit(f"{a['name']} and {b['name']} do not form a quad")
-    count = quad_fingers(a)
-    pattern = {4: "abba", 2: "ab", 1: "a"}[count]
-    if order == "baab":
-        pattern = pattern.translate(str.maketrans("ab", "ba"))
-    drains = {"a": drain_a, "b": drain_b}
-    nodes = [drains[pattern[0]]]
-    for finger, device in enumerate(pattern):
-        nodes.append(source if nodes[-1] == drains[device] else drains[device])
-        following = pattern[finger + 1:finger + 2]
-        if following and (nodes[-1] == source) == (following == device):
-            raise SystemExit(f"{a['name']} and {b['name']}: no shared diffusion in {pattern}")
-    gates = [{"a": gate_a, "b": gate_b}[d] for d in pattern]
-    return nodes, gates, a["w"] / count
+def chain_strip(chain):
+    """Devices on one diffusion, each sharing a terminal with the next."""
+    first, rest = chain[0], chain[1:]
+    if any(d["w"] != first["w"] or d["l"] != first["l"] or fingers(d) != 1 for d in chain):
+        raise SystemExit(f"{first['name']}: a chain needs one size and one finger")
+    ends = lambda d: [d["pins"][0], d["pins"][2]]
+    shared = [n for n in ends(first) if n in ends(rest[0])]
+    if not shared:
+        raise SystemExit(f"{first['name']} and {rest[0]['name']} share no terminal")
+    nodes = [next(n for n in ends(first) if n != shared[0] or ends(first).count(n) > 1), shared[0]]
+    for device in rest:
+        terminals = ends(device)
+        if nodes[-1] not in terminals:
+            raise SystemExit(f"{device['name']} does not continue its chain")
+        terminals.remove(nodes[-1])
+        nodes.append(terminals[0])
+    return nodes, [d["pins"][1] for d in chain], first["w"]
 
 
 def expand(items):
-    """Quads with a dummy on each side, a device name as a one-tuple."""
+    """Each item as a tuple, a device name as a one-tuple."""
     for item in items:
-        if isinstance(item, tuple) and item[0] == "quad":
-            yield ("dummy", item[1])
-            yield item
-            yield ("dummy", item[1])
-        else:
-            yield (item,) if isinstance(item, str) else item
+        yield (item,) if isinstance(item, str) else item
 
 
 # ============================================================================
@@ -357,9 +459,8 @@ def expand(items):
 # ============================================================================
 
 
-def draw_row(lay, segments, devices):
+def draw_row(lay, segments, devices, x=1.0):
     """Segments of one flavour each, left to right, with taps between."""
-    x = 1.0
     last_tap = {"n": -1e9, "p": -1e9}
     for flavour, items in segments:
         kind = flavour[0]
@@ -380,18 +481,12 @@ def draw_row(lay, segments, devices):
                 x += PITCH
             if item == ("tap",):
                 continue
-            if item[0] == "dummy":
-                device = devices[item[1]]
-                nodes, gates = [body, body], [body]
-                width, length = device["w"] / quad_fingers(device), device["l"]
-            elif item[0] == "quad":
-                _, name_a, name_b, order = item
-                nodes, gates, width = quad_strip(devices[name_a], devices[name_b], order)
-                length = devices[name_a]["l"]
+            if item[0] == "chain":
+                nodes, gates, width = chain_strip([devices[n] for n in item[1:]])
+                length = devices[item[1]]["l"]
             else:
-                mirrored = item[0].startswith("~")
-                device = devices[item[0].lstrip("~")]
-                nodes, gates, width = device_strip(device, mirrored)
+                device = devices[item[0]]
+                nodes, gates, width = device_strip(device)
                 length = device["l"]
             low, high, x = strip(lay, x, nodes, gates, width, length)
             x += PITCH
@@ -420,9 +515,13 @@ def draw_row(lay, segments, devices):
 # ============================================================================
 
 
-def mim(lay, x, y, w, l, top, bottom, drop_x, draw):
-    """One cap_mim_m3_1 plate (w along x) and its two drops to a channel."""
-    gap_x = x + w + CAP_MET3 + CAP_GAP / 2
+def mim(lay, x, y, w, l, top, bottom, drop_x, draw, mirrored=False):
+    """One cap_mim_m3_1 plate (w along x) and its two drops to a channel.
+
+    The top plate drops in the gap right of the plate, or left of it when
+    mirrored.
+    """
+    gap_x = x - CAP_MET3 - CAP_GAP / 2 if mirrored else x + w + CAP_MET3 + CAP_GAP / 2
     lay.drops.append((gap_x, top, "met4", y + l / 2))
     lay.drops.append((drop_x, bottom, "met3", y))
     if not draw:
@@ -437,8 +536,11 @@ def mim(lay, x, y, w, l, top, bottom, drop_x, draw):
             cx = x + w / 2 + (i - (count_x - 1) / 2) * CAP_VIA_PITCH
             cy = y + l / 2 + (j - (count_y - 1) / 2) * CAP_VIA_PITCH
             lay.box(VIA3, cx, cy, 0.1, 0.1)
-    # Top plate: met4 out into the gap right of the plate, then to the track
-    lay.rect(MET4, x + w - 1.0, y + l / 2 - 0.5, gap_x + 0.4, y + l / 2 + 0.5)
+    # Top plate: met4 out into the gap beside the plate, then to the track
+    if mirrored:
+        lay.rect(MET4, gap_x - 0.4, y + l / 2 - 0.5, x + 1.0, y + l / 2 + 0.5)
+    else:
+        lay.rect(MET4, x + w - 1.0, y + l / 2 - 0.5, gap_x + 0.4, y + l / 2 + 0.5)
 
 
 def cap_pieces(groups, devices):
@@ -454,9 +556,9 @@ def cap_pieces(groups, devices):
     return pieces
 
 
-def draw_capacitors(lay, pieces, right, bottom, draw=True):
-    """Plates over the right end of the row, ending at x = right."""
-    x = right - sum(w + 2 * CAP_MET3 + CAP_GAP for _, w, _ in pieces)
+def draw_capacitors(lay, pieces, left, bottom, draw=True):
+    """Plates in a line from x = left."""
+    x = left
     for device, w, l in pieces:
         x += CAP_MET3
         mim(lay, x, bottom, w, l, device["pins"][0], device["pins"][1], x - CAP_MET3 / 2, draw)
@@ -464,56 +566,57 @@ def draw_capacitors(lay, pieces, right, bottom, draw=True):
     return x
 
 
+def draw_pump_capacitors(lay, pump, devices, bottom, draw=True):
+    """Each pump node's plates side by side, under its switches and clear of
+    the node before."""
+    centres = {}
+    for node in pump:
+        xs = [x for x, net, _ in lay.pins if net == node]
+        centres[node] = sum(xs) / len(xs)
+    start = end = -1e9
+    for node in sorted(pump, key=centres.get):
+        names = pump[node]
+        width = sum(devices[n]["w"] + 2 * CAP_MET3 + CAP_GAP for n in names)
+        x = max(centres[node] - width / 2, end)
+        start = x if start < -1e8 else start
+        for i, name in enumerate(names):
+            device = devices[name]
+            w = device["w"]
+            x += CAP_MET3
+            drop = x + w + CAP_MET3 / 2 if i else x - CAP_MET3 / 2
+            mim(lay, x, bottom, w, device["l"], device["pins"][0], device["pins"][1],
+                drop, draw, mirrored=i > 0)
+            x += w + CAP_MET3 + CAP_GAP
+        end = max(end, x)
+    return start, end
+
+
 # ============================================================================
 # Channel
 # ============================================================================
 
 
-def left_edge(spans):
-    """Track index of each net, nets with disjoint spans sharing a track."""
-    ends, track_of = [], {}
-    for low, high, net in sorted(spans):
-        for i, end in enumerate(ends):
-            if end + SPAN_GAP <= low:
-                ends[i] = high
-                track_of[net] = i
-                break
-        else:
-            ends.append(high)
-            track_of[net] = len(ends) - 1
-    return track_of, len(ends)
-
-
-def pair_bands(pairs, spans, y_of, reach, start, step):
+def lower_bands(spans, y_of, reach, start, step):
     """Bands of three tracks (ground, A, B) from start, step apart.
 
     Both tracks of a pair run over the same span, so that both nets carry the
     same wire.
     """
-    pairs = [tuple(n for n in pair if n in spans) for pair in pairs]
-    pairs = [pair for pair in pairs if pair]
-    # First fit in the listed order, so that the first pairs lie nearest the
-    # row and have the shortest stubs
-    bands, taken = {}, []
-    for pair in pairs:
-        union = (min(spans[n][0] for n in pair), max(spans[n][1] for n in pair))
-        spans.update({n: union for n in pair})
-        band = 0
-        while any(b == band and union[0] < high + SPAN_GAP and low < union[1] + SPAN_GAP
-                  for b, low, high in taken):
-            band += 1
-        taken.append((band, *union))
-        bands[pair] = band
-    count = max(bands.values(), default=-1) + 1
-    for pair, i in bands.items():
-        for j, net in enumerate(pair):
-            y_of[net] = start + (3 * i + 1 + j) * step
-            reach[net] = start + (3 * i + 2) * step
-    return [start + 3 * i * step for i in range(count + 1)]
+    for band, pairs in enumerate(LOWER_BANDS):
+        for pair in pairs:
+            pair = [n for n in pair if n in spans]
+            if not pair:
+                continue
+            union = (min(spans[n][0] for n in pair), max(spans[n][1] for n in pair))
+            spans.update({n: union for n in pair})
+            for j, net in enumerate(pair):
+                y_of[net] = start + (3 * band + 1 + j) * step
+                reach[net] = start + (3 * band + 2) * step
+    return [start + 3 * band * step for band in range(len(LOWER_BANDS) + 1)]
 
 
 def assign_tracks(lay):
-    """Track height of every net, and the ground tracks of both channels."""
+    """Track height of every net from the tables, and the ground tracks."""
     points = {}
     for x, net, _ in lay.pins:
         points.setdefault(net, []).append(x)
@@ -525,20 +628,44 @@ def assign_tracks(lay):
     # of a pair reach the farther track of the two, so that both see the same
     # wiring beside them.
     y_of, reach = {}, {}
-    grounds = pair_bands(PAIRS, spans, y_of, reach, LOW_CHANNEL_Y, -TRACK_PITCH)
-
-    # The other nets share tracks where their spans allow, and the tracks
-    # with most pins lie lowest, where the stubs are short.
-    rest = [(*spans[n], n) for n in spans if n not in y_of and n != GROUND]
-    track_of, count = left_edge(rest)
-    weight = [0] * count
-    for net, i in track_of.items():
-        weight[i] += len(points[net])
-    rank = {i: k for k, i in enumerate(sorted(range(count), key=lambda i: -weight[i]))}
-    for net, i in track_of.items():
-        y_of[net] = CHANNEL_Y + rank[i] * TRACK_PITCH
+    grounds = lower_bands(spans, y_of, reach, LOW_CHANNEL_Y, -TRACK_PITCH)
     y_of[GROUND] = grounds[-1]
-    return spans, y_of, reach, grounds, CHANNEL_Y + (count - 1) * TRACK_PITCH
+    for i, nets in enumerate(UPPER_TRACKS):
+        for net in nets:
+            y_of[net] = CHANNEL_Y + i * TRACK_PITCH
+    for i, net in enumerate(OUTER_RAILS):
+        y_of[net] = lay.axis - LOW_CHANNEL_Y + i * TRACK_PITCH
+    check_tracks(lay, spans, y_of)
+    return spans, y_of, reach, grounds, CHANNEL_Y + (len(UPPER_TRACKS) - 1) * TRACK_PITCH
+
+
+def check_tracks(lay, spans, y_of):
+    """Every net on a track of its own span, and no two stubs in one column."""
+    for net in spans:
+        if net not in y_of:
+            raise SystemExit(f"{net} has no track")
+    shared = {}
+    for net, (low, high) in spans.items():
+        if net != GROUND:
+            shared.setdefault(y_of[net], []).append((low, high, net))
+    for y, row in shared.items():
+        row.sort()
+        for (_, end, first), (start, _, second) in zip(row, row[1:]):
+            if start < end + SPAN_GAP:
+                raise SystemExit(f"{first} and {second} overlap on the track at {y:.2f}")
+        if hasattr(lay, "core_box"):
+            left, right, top = lay.core_box
+            if CHANNEL_Y <= y < top + 0.5 and any(low < right + 0.3 and high > left
+                                                  for low, high, _ in row):
+                raise SystemExit(f"the track at {y:.2f} runs over the core")
+    rising = [(x, net, y) for x, net, y in lay.pins if net != GROUND and y < y_of[net]]
+    falling = [(x, net, y) for x, net, y in lay.pins if net != GROUND and y > y_of[net]]
+    for x, net, y in rising:
+        for other_x, other, other_y in falling:
+            if other == net or abs(x - other_x) > 0.41:
+                continue
+            if max(y, y_of[other] - 0.16) < min(y_of[net] + 0.16, other_y) + 0.14 - 1e-6:
+                raise SystemExit(f"{net} and {other} meet in the column at {x:.2f}")
 
 
 def draw_channel(lay, ports, spans, y_of, reach, grounds):
@@ -554,13 +681,20 @@ def draw_channel(lay, ports, spans, y_of, reach, grounds):
             lay.rect(MET2_PIN, low, y - TRACK_HALF, high, y + TRACK_HALF)
             lay.cell.add(gdstk.Label(net, (snap(low + 0.2), snap(y)),
                                      layer=MET2_LABEL[0], texttype=MET2_LABEL[1]))
-    pads = {}
+    pads, placed = {}, {}
     for x, net, pin_y in lay.pins:
         vias = grounds if net == GROUND else [y_of[net]]
         end = reach.get(net, max(vias, key=lambda v: abs(v - pin_y)))
         lay.rect(MET1, x - 0.07, pin_y, x + 0.07, end)
         lay.box(MET1, x, end, 0.13, 0.16)
         for via_y in vias:
+            # A stub from each row can land in one column, and then shares
+            # the via that the first one placed
+            near = [v for v in placed.get(via_y, []) if abs(v - x) < 0.35]
+            if near:
+                lay.rect(MET1, min(x, near[0]) - 0.13, via_y - 0.16, max(x, near[0]) + 0.13, via_y + 0.16)
+                continue
+            placed.setdefault(via_y, []).append(x)
             lay.box(VIA1, x, via_y, 0.075, 0.075)
             lay.box(MET1, x, via_y, 0.13, 0.16)
             lay.box(MET2, x, via_y, 0.13, 0.16)
@@ -593,7 +727,7 @@ def draw_channel(lay, ports, spans, y_of, reach, grounds):
 def exists(item, devices):
     if item == "tap":
         return True
-    names = item[1:3] if isinstance(item, tuple) else [item.lstrip("~")]
+    names = item[1:] if isinstance(item, tuple) else [item]
     return all(n in devices for n in names)
 
 
@@ -602,10 +736,75 @@ def placed_names(segments):
     for _, items in segments:
         for item in items:
             if isinstance(item, tuple):
-                names.update(item[1:3])
+                names.update(item[1:])
             elif item != "tap":
-                names.add(item.lstrip("~"))
+                names.add(item)
     return names
+
+
+def segments_of(table, devices):
+    """A row's segments, neighbours of one flavour merged."""
+    segments = []
+    for flavour, items in table:
+        items = [i for i in items if exists(i, devices)]
+        if items and segments and segments[-1][0] == flavour:
+            segments[-1][1].extend(items)
+        elif items:
+            segments.append((flavour, items))
+    return segments
+
+
+def place_core(lay, core, nets):
+    """The comparator core at the left end, its lower pads on the lower pin
+    line; returns the x where the lower row may start."""
+    cell, pads = core
+    (x0, _), (x1, _) = cell.bounding_box()
+    low = min(y for _, y in pads.values())
+    origin = (snap(1.0 - x0), snap(PIN_LOW - low))
+    lay.library.add(cell)
+    lay.cell.add(gdstk.Reference(cell, origin))
+    for port, (x, y) in pads.items():
+        net = nets[port]
+        if net in lay.core_only:
+            continue
+        if y > low and net in RAILS:
+            net = RAILS[net]
+        lay.pins.append((snap(origin[0] + x), net, origin[1] + y))
+    lay.core_box = (origin[0] + x0, origin[0] + x1, origin[1] + max(y for _, y in pads.values()))
+    return origin[0] + x1 + 2.0
+
+
+def build(devices, ports, lower, upper, caps, mirror, core):
+    """Both rows, the capacitors and the channels; the upper row about mirror."""
+    pieces, pump = caps
+    lay = Layout()
+    lay.below = {GROUND} | {n for pair in PAIRS for n in pair}
+    lay.core_only = core[2]
+    start = place_core(lay, core[:2], core[3])
+    row_end = draw_row(lay, lower, devices, start)
+    lay.mirror = mirror
+    row_end = max(row_end, draw_row(lay, upper, devices, start - 1.0))
+    lay.mirror = None
+
+    # The plates reach down to the lowest track, which their columns set
+    _, pump_end = draw_pump_capacitors(lay, pump, devices, 0.0, draw=False)
+    cap_end = draw_capacitors(lay, pieces, pump_end, 0.0, draw=False)
+
+    # Straps past both rows join the upper row's rails to the channels
+    strap = max(row_end, cap_end) + 1.0
+    for i, net in enumerate((GROUND, "vdd", "awake")):
+        x = snap(strap + i * 1.0)
+        lay.pins += [(x, net, CHANNEL_Y), (x, RAILS[net], CHANNEL_Y)]
+    lay.axis = mirror
+
+    *_, grounds, _ = assign_tracks(lay)
+    bottom = min(grounds) - 0.3
+    lay.drops = []
+    draw_pump_capacitors(lay, pump, devices, bottom + CAP_MET3)
+    draw_capacitors(lay, pieces, pump_end, bottom + CAP_MET3)
+    spans, y_of, reach, grounds, top_track = assign_tracks(lay)
+    draw_channel(lay, ports, spans, y_of, reach, grounds)
+    return lay, top_track
 
 
 def main():
@@ -613,51 +812,40 @@ def main():
     ports = subcircuits[TOP]["ports"]
     devices = {d["name"]: d for d in flatten(subcircuits, TOP, ports)}
 
-    # Devices that no table names, chunk by chunk
-    segments = [(f, [i for i in items if exists(i, devices)]) for f, items in CORE]
-    taken = placed_names(segments)
-    rest = []
+    lower = segments_of(SWITCHES + PUMP, devices)
+    upper = segments_of(GATES, devices)
+    taken = placed_names(lower + upper) | {n for n in devices if n.startswith(CORE_PREFIX)}
     for name, device in devices.items():
-        if name in taken or device["model"] == MIM:
-            continue
-        if device["model"] not in FLAVOURS:
-            raise SystemExit(f"no drawing for {name} ({device['model']})")
-        rest.append(name)
-    order = ["n_lvt", "n", "p", "p_lvt", "p_hvt"]
-    for start in range(0, len(rest), CHUNK):
-        chunk = rest[start:start + CHUNK]
-        for flavour in order:
-            names = [n for n in chunk if FLAVOURS[devices[n]["model"]] == flavour]
-            if names and segments and segments[-1][0] == flavour:
-                segments[-1][1].extend(names)
-            elif names:
-                segments.append((flavour, names))
-        order.reverse()
-    segments = [(f, items) for f, items in segments if items]
+        if name not in taken and device["model"] != MIM:
+            raise SystemExit(f"no place for {name} ({device['model']})")
 
     groups = [(style, names) for style, names in CAPACITORS
               if all(n in devices for n in names)]
+    pump = {node: names for node, names in PUMP_CAPACITORS.items()
+            if all(n in devices for n in names)}
     caps = [n for _, names in groups for n in names]
+    caps += [n for names in pump.values() for n in names]
     missing = [n for n, d in devices.items() if d["model"] == MIM and n not in caps]
     if missing:
         groups.insert(0, ("whole", missing))
+    caps = (cap_pieces(groups, devices), pump)
 
-    lay = Layout()
-    lay.below = {GROUND} | {n for pair in PAIRS for n in pair}
-    row_end = draw_row(lay, segments, devices)
+    # The channel's height sets the upper row's axis: its pin line lies one
+    # track pitch and a half above the top track
+    # The core's ports on the calcomp's nets; a port that nothing outside the
+    # core uses gets no track
+    instance = next(w for w in subcircuits[TOP]["lines"] if w[0] == CORE_PREFIX.rstrip("/"))
+    plain = [w for w in instance[1:] if "=" not in w]
+    nets = dict(zip(subcircuits[plain[-1]]["ports"], plain[:-1]))
+    outside = {net for d in devices.values() if not d["name"].startswith(CORE_PREFIX)
+               for net in d["pins"]} | set(ports)
+    core = (*comparator_core.build(), {n for n in nets.values() if n not in outside}, nets)
 
-    # The plates reach down to the lowest track, which their columns set
-    pieces = cap_pieces(groups, devices)
-    draw_capacitors(lay, pieces, row_end, 0.0, draw=False)
-    *_, grounds, _ = assign_tracks(lay)
-    bottom = min(grounds) - 0.3
-    lay.drops = []
-    draw_capacitors(lay, pieces, row_end, bottom + CAP_MET3)
-    spans, y_of, reach, grounds, top_track = assign_tracks(lay)
-    draw_channel(lay, ports, spans, y_of, reach, grounds)
-
-    height = max(top_track + 0.5, bottom + max(l for _, _, l in pieces) + 2 * CAP_MET3) - bottom
-    print(f"{len(devices)} devices, {len(lay.pins)} pins, {row_end:.1f} um by {height:.1f} um")
+    _, top_track = build(devices, ports, lower, upper, caps, 100.0, core)
+    mirror = top_track + (CHANNEL_Y - PIN_Y) + PIN_Y
+    lay, _ = build(devices, ports, lower, upper, caps, mirror, core)
+    (x0, y0), (x1, y1) = lay.cell.bounding_box()
+    print(f"{len(devices)} devices, {len(lay.pins)} pins, {x1 - x0:.1f} um by {y1 - y0:.1f} um")
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     lay.library.write_gds(OUTPUT)
 

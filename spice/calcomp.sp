@@ -13,8 +13,12 @@
 
 * Every n-well stays on vdd, so that the switches on top, tap and hold never
 * forward-bias a well while the awake rail is down.
-xheader   awake sleep vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xdecap    awake vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* The header and the awake rail's decoupling carry the calibration gates'
+* drawn wiring: with an 8 um header and 392 fF the extracted rail sagged by
+* 100 to 170 mV during each pump sequence at tt, and at ss_cold the sequence
+* ran into the next decision (steps bench, extracted).
+xheader   awake sleep vdd vdd sky130_fd_pr__pfet_01v8_hvt w=24 l=0.15 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xdecap    awake vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * ============================================================================
 * Comparator and calibration

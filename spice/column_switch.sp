@@ -25,12 +25,12 @@ xdummy  top    pre_b  top  vss  sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 as=1.74 a
 * Padding capacitor
 * ----------------------------------------------------------------------------
 
-* Cpad + Cpar = 2 Cu. Cpar is 330 fF at tt: the margin bench at tt read a
-* gain of 0.8649 with a 190.1 fF Cu and a 145.2 fF Cpad, so Ctop = 3517 fF,
-* less 16 Cu and Cpad. It holds seven comparator inputs with their 4/4 um
-* input switches (about 47 fF each), the precharge switch and its dummy, and
-* the top net's wire loads. With Cu at 254.9 fF, Cpad is w=l=9.3, 180.1 fF at
-* tt, and Ctop is 4.59 pF.
+* Cpad + Cpar = 2 Cu. Cpar is 330 fF at tt with the calcomp's schematic: it
+* holds seven comparator inputs with their 4/4 um input switches, the
+* precharge switch and its dummy, and the top net's wire loads. With Cu at
+* 254.9 fF, Cpad is w=l=9.3, 180.1 fF at tt, and Ctop is 4.59 pF. The drawn
+* calcomp adds 16 fF of wiring for each comparator (444 fF of Cpar), and
+* with it Cpad must be w=l=5.55 (Design notes, section 2.7).
 xpad    top    vss    sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3
 
 * Estimated wire load of the top net from the array to the comparators

@@ -7,7 +7,7 @@ charge on one shared top plate. Seven double-tail latch comparators compare the 
 res_high_po ladder, and each one nulls its own offset with a charge-pump calibration at every wake-up. The
 code is min(floor(MAC/2), 7), one result every four clocks of a 100 MHz clock (25 MS/s).
 
-Each comparator compares the floating top plate with its own copy of its tap, a 489 fF capacitor (the top
+Each comparator compares the floating top plate with its own copy of its tap, a 655 fF capacitor (the top
 plate's share, Ctop / 7) that samples the tap with the top plate's precharge and floats with it, so that both
 inputs take the same kickback. In calibration both inputs sit on such copies, sampled while the comparator is
 in reset. The pump moves the hold capacitor and the gate capacitor of the other compensation device by equal
@@ -84,11 +84,19 @@ doc/plot_column.py makes it (`make plots`) from the column.dat files of a run.
 
 ![Layout of the calibrated comparator](doc/calcomp_layout.png)
 
-The calcomp's layout (370.6 um by 24.7 um, 9030.6 um2) is drawn by layout/calcomp.py; doc/plot_layout.py makes
-the plot (`make layout-plot`). It places every device in one row, the common-centroid quads of the input and
-compensation pairs and the mirrored latch first, with the hold and bias capacitors and the two tap copies as
-interleaved halves beside the pump, and wires every net in met2 channels above and below the row. The channel
-wiring makes the extracted cell two to three times slower than the schematic (Design notes, section 7.7).
+The calcomp's layout (310.7 um by 35.3 um, 10966 um2) is drawn by layout/calcomp.py, with the comparator core
+drawn by layout/comparator_core.py; doc/plot_layout.py makes the plot (`make layout-plot`). The core (22.2 um
+by 18.8 um) is placed and wired by hand, with the input and compensation pairs as common-centroid quads with
+dummies and the two halves of the latch mirrored about the quads' axis. The calcomp's switches and pump form
+a lower row beside the core, its gates an upper row drawn mirrored about the channel that both rows share,
+and every track is assigned by hand in a table that the script checks. The pump capacitors lie under their
+switches, and the two tap copies and the hold and bias capacitors lie below the lower row as interleaved
+halves. Magic and KLayout find no DRC error and netgen matches the layout (calcomp configuration).
+
+The column's configuration still simulates the calcomp's schematic. The extracted cell decides within 2.5 ns
+at tt, ss_cold and ff_hot and calibrates at tt, but at 1.62 V its pump sequence runs late enough that the
+steps go the wrong way (Design notes, section 7.14), so offset_residual, offset_drift and energy_per_conversion
+are still schematic figures (signoff/pending, calcomp_extracted).
 
 ## 3 Ports
 
@@ -214,7 +222,7 @@ corners leave out, outside CI (crossings/crossings.toml; results in the Crossing
 | rtl/ | the sequencer in SystemVerilog |
 | benches/ | ngspice benches, the stimulus generator and the column rig |
 | sizing/ | gm/ID and delay sweeps and their tables |
-| layout/ | the calcomp's layout script (gdstk) |
+| layout/ | the calcomp's layout scripts (gdstk): the cell and its comparator core |
 | crossings/ | the configuration of the crossings, outside CI |
 | wesmar/ | measurements that the benches' post scripts use |
 | signoff/ | the sign-off configurations (column, calcomp), the locked limits and the pending list |
