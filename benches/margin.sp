@@ -11,12 +11,16 @@ Wesmar margin bench: top-plate levels against the ladder taps, MAC 0 to 16
 * Schedule
 * ============================================================================
 
-* Conversion n has MAC = n and starts at start(n). Clock 2 of each conversion
-* would rise at start(n) + 20 ns, so the levels are read 0.1 ns before it.
+* The column wakes with hpre high for 16 clocks, as the sequencer holds it, so
+* that the copies and holds start on their taps. Conversion n has MAC = n and
+* starts at start(n). Clock 2 of each conversion would rise at start(n) +
+* 20 ns, so the levels are read 0.1 ns before it.
 .param period = 10n
-.func start(n) {5n + 4 * n * period}
+.param wake = {16 * period}
+.func start(n) {wake + 5n + 4 * n * period}
 .param tstop = {start(17)}
 .csparam tstop = {tstop}
+.csparam first = {start(0)}
 .csparam vref_level = {vref}
 
 * ============================================================================
@@ -34,19 +38,24 @@ vvdd      vdd      0    {vdd}
 * Precharge is the high half of clock 0, share covers clocks 1 and 2
 vclk      clk_src    0 pulse(0 {vdd} 4.95n 100p 100p 4.9n {period})
 rclk      clk_src    clk 50
-vpre      pre_src    0 pulse(0 {vdd} 4.95n 100p 100p 4.9n {4*period})
+vpre      pre_src    0 pulse(0 {vdd} {wake+4.95n} 100p 100p 4.9n {4*period})
 rpre      pre_src    pre_in 1k
-vshare    share_src  0 pulse(0 {vdd} 14.95n 100p 100p 19.9n {4*period})
+vshare    share_src  0 pulse(0 {vdd} {wake+14.95n} 100p 100p 19.9n {4*period})
 rshare    share_src  share_in 1k
 
-* Comparators in reset and awake, ladder on, no writes. hpre stays low as in
+* hpre falls half a clock before conversion 0 and stays low, as in
 * conversion. Held high, it hangs each comparator's hold and MC1 capacitors on
 * its tap, and the top plate's swing coupled through the comparator then pulls
-* taps 2 and 3 a further 1.3 to 2.4 mV down at ss_cold.
+* taps 2 and 3 a further 1.3 to 2.4 mV down at ss_cold. Without the wake-up
+* the copies started afloat at 0.72 V and pulled taps 2 to 4 down at every
+* precharge for some 16 conversions (Design notes, section 2.6).
+vhpre     hpre_src   0 pwl(0 {vdd} {wake-0.1n} {vdd} {wake} 0)
+rhpre     hpre_src   hpre_in 1k
+
+* Comparators in reset and awake, ladder on, no writes
 vlow      low_src    0    0
 rclk_en   low_src    clk_en 1k
 rcal      low_src    cal_in 1k
-rhpre     low_src    hpre_in 1k
 rcoarse   low_src    coarse_in 1k
 rsleep    low_src    sleep_in 1k
 rladder   low_src    ladder_off_in 1k
@@ -164,7 +173,7 @@ let tap6 = vector(17) * 0
 let tap7 = vector(17) * 0
 let n = 0
 while n < 17
-  let sample = 5n + 40n * n + 19.9n
+  let sample = first + 40n * n + 19.9n
   meas tran found find v(xcol.top) at=$&sample
   let level[n] = found
   unlet found

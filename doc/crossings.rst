@@ -163,4 +163,7 @@ fine step of 2.99 mV at ss_cold_lowpass (steps bench, schematic). The delay
 bench's wrong decisions came from its own top-plate sampler, which left 27 %
 of each level step unsettled at ss_cold (Design notes, section 7.8); after
 its fix the schematic decides in 1.32 ns at ss_cold at 5 mV, and the crossing
-itself was not run again. The margin misses stand.
+itself was not run again. The margin bench started with the tap copies afloat,
+which pulled the taps down for some 16 conversions (Design notes, section 2.6);
+it now wakes with hpre high, which took ss_cold from 11.74 to 18.38 mV at the
+locked corners, and the two margin misses above have not been run again.

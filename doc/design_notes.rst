@@ -73,9 +73,25 @@ named.
     With hpre high in the margin bench, each tap carries its comparator's
     hold and MC1 capacitors, and the top plate's swing, coupled through the
     comparator, pulled taps 2 and 3 1.3 to 2.4 mV further down at ss_cold.
-    The bench holds hpre low, as in conversion. Even so, taps 2 and 3 sit
-    4 to 5 mV below their operating point at the end of clock 1 at ss_cold,
-    for a reason not yet found.
+    The bench holds hpre low, as in conversion. Even so, taps 2 and 3 sat
+    4 to 5 mV below their operating point at the end of clock 1 at ss_cold.
+    The bench started converting from an operating point at which the
+    copies float, and it left all fourteen at 0.72 to 0.74 V, up to 0.63 V
+    from their taps. In conversion a copy is refreshed only while pre is
+    high and draws its charge from the 325 fF tap decoupling, so it closed
+    about a fifth of its error per conversion: at ss_cold the first
+    precharge pulled tap 4 down by 170 mV, and taps 2 and 3 were still 12.5
+    and 11.3 mV low at clock 2 of conversions 3 and 5 (margin bench,
+    schematic, a copy with the taps saved). With the copies set on their
+    taps at time zero the same circuit read 18.46 mV at ss_cold. In the
+    column the wake-up's hold precharge and calibration put the copies on
+    their taps first, so the bench now wakes with hpre high for 16 clocks,
+    as the sequencer does. Two changes of the copies' sampling were tried
+    and not kept: both copies sampled whenever the comparator is in reset
+    met the row at every corner (18.50 mV at ss_cold) but moved the residual
+    offset at tap 7 by about +2 mV, because the negative copy then left its
+    tap after the top plate had floated (offset bench, tt and sf_cold); the
+    positive copy alone on its tap outside each decision read 16.80 mV.
 
 2.7 Gain lost to the drawn comparators
     With the extracted calcomps the margin bench at tt read a gain of 0.839
@@ -567,8 +583,13 @@ named.
     when the move switches close; the plates then return while the next
     decision is being made. A 24 um header and a 20 um decoupling plate on
     the awake rail (it sagged by 100 to 170 mV at tt) cut the coarse error
-    but did not remove it (steps bench, ss_cold, extracted). Not fixed: the
-    pump's timing needs about twice the speed at ss_cold with the drawn
-    wiring, or more time between a direction change and the move. Until
-    then the column's configuration simulates the calcomp's schematic.
+    but did not remove it (steps bench, ss_cold, extracted). The same
+    extracted netlist with every calibration gate doubled again (4 um p and
+    2 um n, edited in the netlist) stepped the right way at ss_cold (coarse
+    17.4 to 29.5 mV), but its fine step away from zero at -0.2 V was still
+    0.75 mV at tap 4, because the drawn pump node adds 4 to 6 fF to the
+    sharing of section 4.17. Not fixed: the gates need that drive, drawn
+    (as two-finger chains), and the fine packet must outgrow the drawn
+    node's sharing. Until then the column's configuration simulates the
+    calcomp's schematic.
 

@@ -175,8 +175,8 @@ The findings are listed in the following table.
        +-0.2 V. The latch's feed devices are lvt, which took the threshold
        spread at tap 7 at 1.62 V, 0 C and slow nfets from about 100 mV sigma
        to 7 mV (Design notes, sections 4.13 and 4.16). The fine step away
-       from zero at the -0.2 V end is 2.23 mV of trim at fs_hot, just under
-       half its 4.6 mV nominal (signoff/pending).
+       from zero read 2.23 mV of trim at fs_hot, just under half its
+       nominal, until the fine plates grew to 1.3 um (section 4.17).
      - steps bench at every corner (rows pump_coarse_step_min and _max,
        pump_fine_step_min and _max, trim_reach printed); offset bench
      - open
@@ -207,9 +207,14 @@ The findings are listed in the following table.
        non-MIM share of the top plate fell from 10 % to 7 %. MAC 14 now moves
        7.5 mV between tt and ff_hot, under the 8 mV budget but not well under.
        The 4/4 um input switches of R3-1 then added 95 fF, so Cu became
-       11.1 um (254.9 fF). The margin is 21.4 mV at tt and ff_hot but 11.7 mV
-       at ss_cold, where taps 2 and 3 sit 4 to 5 mV low at the end of clock 1
-       for a reason not found (signoff/pending).
+       11.1 um (254.9 fF). The margin read 11.7 mV at ss_cold, where the
+       bench had started with the tap copies afloat, which pulled taps 2 and
+       3 down for some 16 conversions; the bench now wakes as the column
+       does (Design notes, section 2.6). The drawn calcomp adds
+       16 fF to the top plate in each comparator; with Cpad re-trimmed to
+       5.55 um the extracted column reads 20.2 mV at tt, 8.6 mV at ss_cold
+       and 17.7 mV at ff_hot (margin bench, extracted, Design notes,
+       section 2.7), so the non-MIM share must fall further.
      - margin bench at every corner (row top_plate_margin)
      - open
    * - R3-6
