@@ -588,8 +588,10 @@ named.
     2 um n, edited in the netlist) stepped the right way at ss_cold (coarse
     17.4 to 29.5 mV), but its fine step away from zero at -0.2 V was still
     0.75 mV at tap 4, because the drawn pump node adds 4 to 6 fF to the
-    sharing of section 4.17. Not fixed: the gates need that drive, drawn
-    (as two-finger chains), and the fine packet must outgrow the drawn
-    node's sharing. Until then the column's configuration simulates the
-    calcomp's schematic.
+    sharing of section 4.17. Drawn that way (4 um fingers in the gate row)
+    the extracted cell read coarse steps of 16.5 to 29.2 mV at ss_cold and
+    a smallest fine step of 0.62 mV, at tap 4 (steps bench, ss_cold,
+    extracted, not in the column's netlist). Not fixed: the fine packet must
+    outgrow the drawn node's sharing at the middle taps. Until then the
+    column's configuration simulates the calcomp's schematic.
 
