@@ -15,7 +15,7 @@ State is *fixed* where the fix is in the design and its row is met in CI,
 *documented* where the fix is a rule at a port stated in the datasheet, and
 *open* where the fix is in the design but its row is not met or not run yet,
 which signoff/pending lists with its reason. Rows met here are met on the
-schematic of the column in the CI run of commit 93a6fb6; the column still
+schematic of the column in the CI run of commit 2adfb7f; the column still
 simulates the calcomp's schematic, not its extracted layout.
 
 The findings are listed in the following table.
@@ -179,7 +179,7 @@ The findings are listed in the following table.
        nominal, until the fine plates grew to 1.3 um (section 4.17).
      - steps bench at every corner (rows pump_coarse_step_min and _max,
        pump_fine_step_min and _max, trim_reach printed); offset bench
-     - open
+     - fixed
    * - R3-3
      - The pump moves outside calibration: the direction latch was
        transparent in conversion and coarse fell while the pump nodes floated.

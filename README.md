@@ -43,9 +43,9 @@ and control signals reach the blocks through sky130_fd_sc_hd buffers at transist
 
 Every figure below comes from the schematic of the column, with the RTL sequencer in the loop through ngspice's
 d_cosim and Icarus, except the calcomp's decision time, which comes from its extracted layout. They were made by
-`bash .ci/run` on a clean clone of commit 93a6fb6 with an empty HOME (`signoff run` of signoff/calcomp.toml and
-signoff/wesmar.toml at the corners and seeds of the locked limits). The commit after it changes only
-signoff/pending, the documents and the plot. A row that is not met is listed in signoff/pending with its reason.
+`bash .ci/run` on a clean clone of commit 2adfb7f with an empty HOME (`signoff run` of signoff/calcomp.toml and
+signoff/wesmar.toml at the corners and seeds of the locked limits). The commit after it changes only the
+documents and the plot. A row that is not met is listed in signoff/pending with its reason.
 
 The specification sets offset_residual, offset_drift and energy_per_conversion on the extracted comparator. The
 calcomp is drawn, DRC-clean and LVS-matched, but the column's configuration still simulates its schematic, so
@@ -55,26 +55,26 @@ these three rows are schematic figures (signoff/pending, calcomp_extracted).
 |---|---|---|---|---|
 | Code errors over the MAC values, typical corner | 0 | 0 of 23 conversions in both samples | tt, 2 samples | met |
 | Code errors over the MAC values, every corner | 0 | 0 in every run | all corners, 2 samples | met |
-| Clocks from wake-up to settled | at most 64 | 26 in every run but sf_cold sample 2 (43, comparator 7) | all corners, 2 samples | met |
-| Settling within 32 clocks (stretch) | at most 32 | 43 at sf_cold sample 2, 26 elsewhere | all corners, 2 samples | printed, not met at sf_cold |
-| Residual offset after calibration, taps 1, 4, 7 | at most 5 mV | 0.60 to 2.92 (tt), 0.66 to 2.65 (ss_cold), 0.37 to 1.90 (ff_hot), 0.63 to 4.09 (sf_cold), 0.95 to 1.84 mV (fs_hot) | all corners, 16 samples | met on the schematic |
-| Uncalibrated offset, same taps | printed | 1.69 to 11.62 (tt), 2.74 to 9.34 (ss_cold), 1.17 to 10.45 (ff_hot), 2.68 to 10.79 (sf_cold), 3.61 to 9.18 mV (fs_hot) | all corners, 16 samples | printed |
-| Offset drift over 20 us, trim forced to 0.25 V | at most 1 mV | 0.004 to 0.076 mV, trim droop -0.023 to -0.027 mV | ff_hot, 4 samples | met on the schematic |
-| Energy per conversion at 25 MS/s | at most 8 pJ | 6.96 pJ (vdd, vpre, vref, vladder and the clock input; sequencer's own energy not included) | tt | met on the schematic, sequencer pending |
-| Sleep current | at most 200 nA | 52.5 nA | ff_hot | met |
+| Clocks from wake-up to settled | at most 64 | 26 in every run | all corners, 2 samples | met |
+| Settling within 32 clocks (stretch) | at most 32 | 26 in every run | all corners, 2 samples | met |
+| Residual offset after calibration, taps 1, 4, 7 | at most 5 mV | 0.55 to 2.33 (tt), 0.50 to 2.52 (ss_cold), 0.33 to 2.17 (ff_hot), 0.82 to 3.85 (sf_cold), 1.02 to 2.42 mV (fs_hot) | all corners, 16 samples | met on the schematic |
+| Uncalibrated offset, same taps | printed | 1.79 to 11.68 (tt), 2.55 to 9.00 (ss_cold), 1.12 to 10.48 (ff_hot), 2.52 to 10.67 (sf_cold), 3.60 to 9.08 mV (fs_hot) | all corners, 16 samples | printed |
+| Offset drift over 20 us, trim forced to 0.25 V | at most 1 mV | 0.004 to 0.432 mV, trim droop -0.018 to -0.021 mV | ff_hot, 4 samples | met on the schematic |
+| Energy per conversion at 25 MS/s | at most 8 pJ | 7.10 pJ (vdd, vpre, vref, vladder and the clock input; sequencer's own energy not included) | tt | met on the schematic, sequencer pending |
+| Sleep current | at most 200 nA | 61.4 nA | ff_hot | met |
 | Input noise, estimate from .noise | at most 1 mV (stretch) | 0.36 to 0.46 mV rms | all five corners | met |
 | Decision changes of one calcomp swept across its threshold (project row) | exactly 1 | 1 | tt | met |
-| Coarse pump step, mV of trim (project rows) | 11.4 to 45.6 | 18.8 to 30.0 | all five corners | met |
-| Fine pump step, mV of trim (project rows) | 2.3 to 9.2 | 2.23 to 6.28 (2.23 at fs_hot, away from zero at the -0.2 V end) | all five corners | not met at fs_hot |
-| Trim reach at +-0.2 V of trim (printed) | printed | 25.2 to 28.4 mV | all five corners | printed |
-| Top-plate margin before the decision (project row) | at least 17.8 mV | 21.4 (tt), 11.7 (ss_cold), 21.4 (ff_hot), 18.2 (sf_cold), 26.8 mV (fs_hot) | all five corners | not met at ss_cold |
-| Calcomp decision time at 5 mV, extracted (calcomp configuration) | at most 2.5 ns | 2.32 ns (tt), 1.86 ns (ff_hot), 12.73 ns at ss_cold, where +5 mV decided the wrong way and -5 mV took 5.0 to 5.7 ns | tt, ss_cold, ff_hot | not met at ss_cold |
+| Coarse pump step, mV of trim (project rows) | 11.4 to 45.6 | 19.9 to 31.4 | all five corners | met |
+| Fine pump step, mV of trim (project rows) | 2.3 to 9.2 | 3.06 to 7.44 | all five corners | met |
+| Trim reach at +-0.2 V of trim (printed) | printed | 25.0 to 28.3 mV | all five corners | printed |
+| Top-plate margin before the decision (project row) | at least 17.8 mV | 25.9 (tt), 18.4 (ss_cold), 21.6 (ff_hot), 21.5 (sf_cold), 27.0 mV (fs_hot) | all five corners | met on the schematic |
+| Calcomp decision time at 5 mV, extracted (calcomp configuration) | at most 2.5 ns | 1.39 ns (tt), 2.08 ns (ss_cold), 1.12 ns (ff_hot) | tt, ss_cold, ff_hot | met |
 | Model agreement, sequencer bench and reset, flow | see limits | not built | | pending |
 
-In the same CI run the energy splits as 3.81 pJ from vdd (comparators, clock gate, buffers and bitcells), 1.93 pJ
+In the same CI run the energy splits as 3.95 pJ from vdd (comparators, clock gate, buffers and bitcells), 1.93 pJ
 from the ladder (vladder), 0.93 pJ from VREF (bottom plates) and 0.30 pJ from the clock input. vpre takes 0.04 pJ
-back, which counts as zero. The larger unit capacitor (Design notes, section 2.5) raised the VREF share from
-0.49 pJ.
+back, which counts as zero. The drift figure is the difference of two searched thresholds. It read 0.004 to
+0.076 mV in the CI run of 93a6fb6, with the same trim droop, which points at the two searches rather than the hold.
 
 ![Codes and calibration decisions of the column bench at tt](doc/column_tt.png)
 
@@ -177,7 +177,7 @@ Every bench is a plain ngspice deck under benches/, run by signoff at the corner
 | drift | ladder, one calcomp at tap 4, hold and bias forced 0.25 V apart, then clocked as in conversion for 20 us with the top plate 10 mV above and below its threshold in turn | threshold change over the 20 us, hold droop, trim droop |
 | noise | comparator core, .noise on the first stage frozen at mid-integration (Sparse, since KLU has no noise analysis) | input-referred noise, an estimate |
 | flip | ladder, one calcomp at tap 4, uncalibrated, top plate stepped from -15 to +15 mV about its tap over 120 clocks | decision changes, exactly one at the sign-off settings |
-| margin | whole column without the sequencer, comparators held in reset, phases and row inputs from bench sources, weights set by .ic, 17 conversions of MAC 0 to 16 | smallest distance of a top-plate level from its tap at the end of clock 1, gain from a straight line through the levels |
+| margin | whole column without the sequencer, comparators held in reset, a wake-up of 16 clocks with hpre high, phases and row inputs from bench sources, weights set by .ic, 17 conversions of MAC 0 to 16 | smallest distance of a top-plate level from its tap at the end of clock 1, gain from a straight line through the levels |
 
 The references reach every bench through 10 Ohm with 100 pF at the port (benches/references.inc). The settling
 rule is the one of the production test: a comparator has settled at the last decision of the first window of
@@ -208,8 +208,9 @@ in signoff/).
 `bash .ci/run` installs the system packages that it uses and then runs `make test`. The set-up makes a Python
 virtual environment in build/venv with numpy, scipy, pytest, matplotlib (for the datasheet plots) and gdstk (for
 the layout), builds the sequencer for Icarus and draws the calcomp (`make layout`). A column run at tt takes about
-20 minutes, because each of its two samples runs on one core; the column's configuration took 75 minutes on 8
-cores in the CI run of 93a6fb6.
+16 to 20 minutes, because each of its two samples runs on one core. The whole CI run of 2adfb7f took 83 minutes
+on 8 cores, of which about 40 minutes shared the cores with a second CI run; the column's configuration took 82
+of them.
 
 `make crossings` runs the short benches once at the crossings of the specification's ranges that the locked
 corners leave out, outside CI (crossings/crossings.toml; results in the Crossings document).
