@@ -20,25 +20,15 @@ CORE_PREFIX = "xcore/"
 # Layers (GDS layer, datatype)
 # ============================================================================
 
-NWELL = (64, 20)
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
-LICON = (66, 44)
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-VIA1 = (68, 44)
-MET2 = (69, 20)
+# The core's script holds the front-end layers and the first two metals
+from comparator_core import (DIFF, LI, LICON, LVTN, MCON, MET1, MET2, NPC, NSDM, NWELL, POLY,
+                             PSDM, TAP, VIA1)
+
 VIA2 = (69, 44)
 MET3 = (70, 20)
 VIA3 = (70, 44)
 MET4 = (71, 20)
 CAPM = (89, 44)
-NSDM = (93, 44)
-PSDM = (94, 20)
-NPC = (95, 20)
-LVTN = (125, 44)
 HVTP = (78, 44)
 MET2_LABEL = (69, 5)
 MET2_PIN = (69, 16)
