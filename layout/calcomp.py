@@ -37,17 +37,12 @@ MET2_PIN = (69, 16)
 # Rules and pitches (um)
 # ============================================================================
 
-GRID = 0.005
-PITCH = 0.4            # pin columns, alternately diffusion and gate
-CUT = 0.17             # licon and mcon
-CUT_PITCH = 0.34
-DIFF_END = 0.145       # diffusion beyond the last contact's centre
-ENDCAP = 0.13          # poly beyond diffusion
-IMPLANT = 0.125        # nsdm and psdm around diffusion
-VT = 0.18              # lvtn and hvtp around the gates
+# Grid, contacts, diffusion and implant rules are the core's
+from comparator_core import (CUT, CUT_PITCH, DIFF_END, ENDCAP, IMPLANT, PITCH, TRACK_HALF, VT,
+                             snap)
+
 FINGER_MAX = 2.0       # widest finger; wider devices are split
 TRACK_PITCH = 0.46     # met2 tracks in both channels
-TRACK_HALF = 0.07      # minimum width; vias get pads of their own
 SPAN_GAP = 0.7         # between two nets that share a track
 TAP_EVERY = 12.5       # at most this far from a tap to the next element
 
@@ -311,10 +306,6 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 # ============================================================================
 # Drawing helpers
 # ============================================================================
-
-
-def snap(value):
-    return round(value / GRID) * GRID
 
 
 class Layout:
