@@ -16,7 +16,8 @@
 * The header and the awake rail's decoupling carry the calibration gates'
 * drawn wiring: with an 8 um header and 392 fF the extracted rail sagged by
 * 100 to 170 mV during each pump sequence at tt, and at ss_cold the sequence
-* ran into the next decision (steps bench, extracted).
+* ran into the next decision (steps bench, extracted). The 24 um header and
+* 800 fF plate shrink that error at ss_cold but do not remove it.
 xheader   awake sleep vdd vdd sky130_fd_pr__pfet_01v8_hvt w=24 l=0.15 as=6.96 ad=6.96 ps=48.58 pd=48.58
 xdecap    awake vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
