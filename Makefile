@@ -60,7 +60,7 @@ layout-plot: layout
 # Main job and tests
 # ============================================================================
 
-column: setup
+column: setup layout
 	signoff sim signoff/wesmar.toml column --corner tt
 
 # Datasheet plot from the two tt samples of a column run (default: the last

@@ -25,6 +25,10 @@ Wesmar pump step bench: coarse and fine steps at both ends of the trim range
 *   35      coarse up    59      coarse up
 *   37      fine down    61      fine down
 *   39      fine up      63      fine up
+*
+* The trim is read before each step's clock and again two clocks later, so
+* each step is read whole with the clock after it, where the drawn pump's
+* sequence still ends at 1.62 V (Design notes, section 6.14).
 .param period = 10n
 .func edge(k) {5n + k * period}
 .func late(k) {edge(k) + 0.3n}
@@ -183,14 +187,14 @@ xshare7   top7 0 sky130_fd_pr__cap_mim_m3_1 w=17.9 l=17.9
 set num_threads=1
 save thr1 thr4 thr7 guard1 guard4 guard7
 +    xcomp1.hold xcomp1.bias xcomp4.hold xcomp4.bias xcomp7.hold xcomp7.bias
-tran 0.5n 645.1n
+tran 0.5n 655.1n
 
 * Thresholds after each end's search, and the trim before and after each step
 foreach k 1 4 7
   let trim$k = v(xcomp{$k}.hold) - v(xcomp{$k}.bias)
   meas tran ahigh$k find v(thr$k) at=314.8n
   meas tran alow$k find v(thr$k) at=554.8n
-  foreach c 33 34 36 38 40 57 58 60 62 64
+  foreach c 33 35 37 39 41 57 59 61 63 65
     let at = $c * 10n + 4.8n
     meas tran t{$k}at{$c} find trim$k at=$&at
   end
@@ -222,16 +226,16 @@ foreach k 1 4 7
   foreach e 0 1
     if $e = 0
       let t0 = t{$k}at33
-      let t1 = t{$k}at34
-      let t2 = t{$k}at36
-      let t3 = t{$k}at38
-      let t4 = t{$k}at40
+      let t1 = t{$k}at35
+      let t2 = t{$k}at37
+      let t3 = t{$k}at39
+      let t4 = t{$k}at41
     else
       let t0 = t{$k}at57
-      let t1 = t{$k}at58
-      let t2 = t{$k}at60
-      let t3 = t{$k}at62
-      let t4 = t{$k}at64
+      let t1 = t{$k}at59
+      let t2 = t{$k}at61
+      let t3 = t{$k}at63
+      let t4 = t{$k}at65
     end
     if t1 - t0 >= 0 | t2 - t1 <= 0 | t3 - t2 >= 0 | t4 - t3 <= 0
       echo "a step at tap $k went the wrong way or nowhere"

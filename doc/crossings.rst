@@ -40,16 +40,17 @@ fs_highsupply       fs       1.98     27        typical   skewed transistors at 
 The benches and their figures are listed in the following table, each with
 the limit that the sign-off configurations set for the same figure. The
 decision_flips row is set at tt alone, and the decision_time row holds the
-drawn calcomp, but both are applied here at every crossing. The steps are
-given in mV of trim (hold less bias), not input-referred.
+drawn calcomp in its own configuration, but both are applied here at every
+crossing. The steps are given in mV of trim (hold less bias), not
+input-referred.
 
 =============  ===================================  ========================  ================  =================================
 Bench          Circuit                              Figure                    Limit             Row
 =============  ===================================  ========================  ================  =================================
-steps          ladder, calcomps at taps 1, 4 and    coarse_trim_step_min_mv   at least 11.4 mV  pump_coarse_step_min (column)
+steps          ladder, calcomps at taps 1, 4 and    coarse_trim_step_min_mv   at least 13.2 mV  pump_coarse_step_min (column)
                7, trim forced to +-0.2 V
 steps                                               coarse_trim_step_max_mv   at most 45.6 mV   pump_coarse_step_max (column)
-steps                                               fine_trim_step_min_mv     at least 2.3 mV   pump_fine_step_min (column)
+steps                                               fine_trim_step_min_mv     at least 3.1 mV   pump_fine_step_min (column)
 steps                                               fine_trim_step_max_mv     at most 9.2 mV    pump_fine_step_max (column)
 steps                                               trim_reach_mv             none, printed     trim_reach (column, stretch)
 noise          comparator core, .noise on the       input_noise_mv            at most 1 mV      input_noise (locked, stretch)
@@ -72,21 +73,19 @@ still read vdd.
 3 Run
 -----
 
-Every figure below comes from one run of `make crossings` in the checkout at
-commit 93a6fb6, started on 2026-12-25 at 12:24 UTC. The 35 runs (five
-benches at seven crossings) went four at a time on eight cores and took 644 s
-of wall time in all, with the target's checksum guard on spice/, benches/ and
-the configuration. An earlier run on a copy of the working tree of 10:49 UTC,
-before the unit capacitor grew to 11.1 um, the padding capacitor was trimmed
-again and the input switch gates moved to the supply, gave other margins
-(1.81 to 17.50 mV); its figures are superseded and not listed.
+Every figure below comes from one run of `make crossings` started on
+2026-12-25 at 20:02 UTC, in a working tree whose spice/, benches/, layout/
+and crossings/ files are those of the commit that records this run. The 35
+runs (five benches at seven crossings) went four at a time on eight cores and
+took 689 s of wall time in all, with the target's checksum guard on spice/,
+benches/ and the configuration.
 
-Every figure comes from the schematic. The crossings configuration sets no
-layout, so the calcomp is simulated from its schematic and not from its
-extracted netlist. Each crossing is one run without mismatch. The noise
-figure is an estimate from .noise. Its bench holds the comparator core alone,
-which contains no kit passive, so it reads the same at tt_highpass and
-tt_lowpass.
+The crossings configuration now names the calcomp's layout, as the column's
+does, so every bench that holds a calcomp simulates its extracted netlist
+(capacitance only); the other cells are schematics. Each crossing is one run
+without mismatch. The noise figure is an estimate from .noise. Its bench
+holds the comparator core's schematic alone, which contains no kit passive,
+so it reads the same at tt_highpass and tt_lowpass.
 
 4 Figures
 ---------
@@ -97,14 +96,14 @@ trim.
 ==================  ===========  ===========  ========  ========  =====
 Crossing            Coarse min   Coarse max   Fine min  Fine max  Reach
 ==================  ===========  ===========  ========  ========  =====
-ss_cold_lowpass     17.18        25.06        2.183     5.434     25.78
-ff_hot_lowsupply    20.83        29.78        2.357     6.195     28.56
-ff_cold_highsupply  23.94        32.48        3.186     6.687     26.71
-tt_highpass         24.01        32.71        2.955     6.720     26.55
-tt_lowpass          19.18        27.50        2.544     5.867     26.47
-sf_highsupply       24.14        32.46        3.230     6.679     27.33
-fs_highsupply       24.01        32.62        3.195     6.726     24.43
-Limit               >= 11.4      <= 45.6      >= 2.3    <= 9.2    none
+ss_cold_lowpass     16.47        26.40        2.937     7.362     29.58
+ff_hot_lowsupply    20.55        30.81        3.558     8.194     34.93
+ff_cold_highsupply  23.87        33.87        4.469     9.024     33.65
+tt_highpass         23.81        33.94        4.226     8.898     31.94
+tt_lowpass          19.20        29.13        3.556     8.024     32.65
+sf_highsupply       24.14        34.08        4.533     9.036     33.37
+fs_highsupply       24.05        34.15        4.512     9.077     29.36
+Limit               >= 13.2      <= 45.6      >= 3.1    <= 9.2    none
 ==================  ===========  ===========  ========  ========  =====
 
 The other figures at every crossing are given in the following table.
@@ -112,58 +111,48 @@ The other figures at every crossing are given in the following table.
 ==================  ==========  =============  ===========  ======  ==========  ==============
 Crossing            Noise (mV)  Flips          Margin (mV)  Gain    Weight (V)  Decision (ns)
 ==================  ==========  =============  ===========  ======  ==========  ==============
-ss_cold_lowpass     0.357       1              23.79        0.8810  1.62        11.05
-ff_hot_lowsupply    0.446       1              15.57        0.8953  1.62        1.035
-ff_cold_highsupply  0.394       1              23.30        0.8890  1.98        0.689
-tt_highpass         0.403       1              16.37        0.8957  1.8         0.946
-tt_lowpass          0.403       1              21.93        0.8794  1.8         0.940
-sf_highsupply       0.428       1              21.09        0.8917  1.98        0.781
-fs_highsupply       0.387       1              24.27        0.8859  1.98        0.934
+ss_cold_lowpass     0.357       1              19.59        0.8759  1.62        2.125
+ff_hot_lowsupply    0.446       1              19.15        0.8945  1.62        1.419
+ff_cold_highsupply  0.394       1              26.45        0.8881  1.98        1.020
+tt_highpass         0.403       1              19.28        0.8971  1.8         1.389
+tt_lowpass          0.403       1              17.94        0.8749  1.8         1.390
+sf_highsupply       0.428       1              23.00        0.8908  1.98        1.208
+fs_highsupply       0.387       1              25.24        0.8842  1.98        1.322
 Limit               <= 1        exactly 1      >= 17.8      none    vdd         <= 2.5
 ==================  ==========  =============  ===========  ======  ==========  ==============
 
 5 Misses
 --------
 
-Three rows are missed at the crossings:
+One row is missed at the crossings:
 
-- top_plate_margin (at least 17.8 mV) is missed at ff_hot_lowsupply
-  (15.57 mV) and tt_highpass (16.37 mV), the two crossings with high passives
-  and a gain near 0.896, where the odd MAC levels come close to the taps above
-  them. At the locked corners the same row is missed at ss_cold (11.74 mV,
-  CI run of 93a6fb6), where the passives are high as well.
-- pump_fine_step_min (at least 2.3 mV of trim) is missed at ss_cold_lowpass
-  with 2.183 mV. At the locked corners it is missed at fs_hot (2.23 mV).
-- decision_time (at most 2.5 ns, the drawn calcomp's row) reads 11.05 ns at
-  ss_cold_lowpass on the schematic: the uncalibrated cell decided the wrong way
-  at 5 mV there, so the figure is the next clock's decision. The row holds
-  the extracted cell at tt, ss_cold and ff_hot in its own configuration.
+- pump_fine_step_min (at least 3.1 mV of trim, half the nominal fine step at
+  tt) reads 2.937 mV at ss_cold_lowpass, the step away from zero at 0.2 V of
+  trim. The pump node's own capacitance shares with the hold and pulls each
+  step back towards zero, and the packet is smallest at 1.62 V and with low
+  MIM. The largest fine step, 9.08 mV at fs_highsupply, is already within
+  0.2 mV of its bound, so larger plates cannot meet both (Design notes,
+  sections 4.17 and 7.15). signoff/pending lists it.
 
-Every other figure meets its limit at every crossing. The coarse steps, the
-largest fine step, the input noise and the decision changes are within their
-limits, and row 15 still holds its weight. The trim reach (24.4 to 28.6 mV)
-has no limit. No block stops working at a crossing: every margin is positive,
-so an ideal comparator would read every MAC value right.
+Every other figure meets its limit at every crossing. The margin is smallest
+at tt_lowpass (17.94 mV), where low passives set the lowest gain, and row 15
+still holds its weight. No block stops working at a crossing: every margin is
+positive, so an ideal comparator would read every MAC value right.
 
 6 Not run
 ---------
 
 The column, offset, drift, energy and sleep benches were not run at the
 crossings, so code errors, settling, residual offset, drift, energy and sleep
-current are not known there. No mismatch sample was drawn, and no figure comes
-from an extracted layout. signoff/pending lists the misses.
+current are not known there. No mismatch sample was drawn.
 
-7 Changes since the recorded run
---------------------------------
+7 Earlier runs
+--------------
 
-Two of the misses were traced after the run above, and `make crossings` has
-not been run again since. The fine pump plates are now 1.3 um (Design notes,
-section 4.17), and a scratch copy of this configuration then read a smallest
-fine step of 2.99 mV at ss_cold_lowpass (steps bench, schematic). The delay
-bench's wrong decisions came from its own top-plate sampler, which left 27 %
-of each level step unsettled at ss_cold (Design notes, section 7.8); after
-its fix the schematic decides in 1.32 ns at ss_cold at 5 mV, and the crossing
-itself was not run again. The margin bench started with the tap copies afloat,
-which pulled the taps down for some 16 conversions (Design notes, section 2.6);
-it now wakes with hpre high, which took ss_cold from 11.74 to 18.38 mV at the
-locked corners, and the two margin misses above have not been run again.
+The run of `make crossings` at commit 93a6fb6 (schematic calcomp) missed
+top_plate_margin at ff_hot_lowsupply and tt_highpass, pump_fine_step_min
+(then at least 2.3 mV) at ss_cold_lowpass and decision_time at
+ss_cold_lowpass (11.05 ns). The margin bench then started with the tap
+copies afloat (Design notes, section 2.6), the delay bench's sampler left
+27 % of each level step unsettled (section 7.8), and the fine plates were
+1.25 um (section 4.17). Its figures are superseded by the run above.

@@ -104,9 +104,18 @@ named.
     444 fF of Cpar that this leaves, and the gain read 0.887 with a margin
     of 20.2 mV (margin bench, tt, extracted). The same cell gave 8.6 mV at
     ss_cold (gain 0.897) and 17.7 mV at ff_hot (0.875), because 9.7 % of the
-    top plate no longer follows the MIM corner. The column's configuration
-    still simulates the calcomp's schematic (section 7.14), so Cpad stays
-    9.3 um square there.
+    top plate no longer follows the MIM corner; that bench still started with
+    the tap copies afloat (section 2.6). With the bench waking as the column
+    does, and the calcomp's gates at 4 um and 2 um (section 7.14), the
+    extracted column read 26.76 mV at tt, 17.65 mV at ss_cold (gain 0.8975,
+    MAC 14 too close below tap 7) and 18.01 mV at ff_hot (0.8757, MAC 15 too
+    close above tap 7). Cpad at 5.6 um square sets the gain at tt midway
+    between the two, and the margin reads 26.80 (tt), 17.83 (ss_cold), 17.82
+    (ff_hot), 22.52 (sf_cold) and 25.51 mV (fs_hot) (margin bench, every
+    corner, extracted). That meets the row at ss_cold and ff_hot by 0.03 mV:
+    a trim of Cpad can share the MIM corner's gain spread between the two
+    ends but not shrink it. Only a smaller share of MOS and wire capacitance
+    on the top plate, most of it the seven comparators' inputs, would.
 
 3 Bitcell
 ---------
@@ -446,6 +455,17 @@ named.
     "1p: No such file or directory"). The benches use lt and gt there; if
     conditions are not affected.
 
+6.14 Steps bench gave part of each step to the next
+    The bench read the trim before each step's clock and in the clock
+    after it, and the next step from there. With the drawn cell at 1.62 V the
+    pump's plates swing at about the next rising edge, so some 6 % of a step
+    landed after the read and was counted in the following step: at ss_cold
+    the fine step down at -0.2 V of trim read 0.62 mV at tap 4, which was a
+    2.32 mV step less the 1.71 mV tail of the coarse step before it (steps
+    bench, ss_cold, extracted, trim read in every clock from a copy of the
+    run's deck). Each step is now read from before its clock to two clocks
+    later, over the idle clock that follows it.
+
 7 Layout
 --------
 
@@ -591,7 +611,40 @@ named.
     sharing of section 4.17. Drawn that way (4 um fingers in the gate row)
     the extracted cell read coarse steps of 16.5 to 29.2 mV at ss_cold and
     a smallest fine step of 0.62 mV, at tap 4 (steps bench, ss_cold,
-    extracted, not in the column's netlist). Not fixed: the fine packet must
-    outgrow the drawn node's sharing at the middle taps. Until then the
-    column's configuration simulates the calcomp's schematic.
+    extracted, not in the column's netlist). That 0.62 mV was mostly the
+    tail of the coarse step before it, which the steps bench counted in the
+    fine step (section 6.14). With each step read whole, the 4 um and 2 um
+    gates step the right way at every corner (section 7.15).
+
+7.15 Fine step away from zero with the drawn pump node
+    Read whole (section 6.14), the extracted cell's fine step away from zero
+    at 0.2 V of trim was 2.45 mV at sf_cold, 2.50 at fs_hot and 2.55 at
+    ss_cold with 1.3 um plates, against 6.2 mV at zero trim at tt: the drawn
+    node adds about 4 fF to the sharing of section 4.17. The larger fine
+    plates are now 1.35 um. The extracted steps then read 3.23 (sf_cold) to
+    4.09 mV (ff_hot) away from zero and at most 8.55 mV towards it, and the
+    coarse steps 18.6 to 31.5 mV (steps bench, all five corners, extracted,
+    no mismatch). The lower bounds of the step rows are now half of the
+    nominal at tt (26.4 mV coarse, 6.2 mV fine, steps bench, extracted),
+    stated beside the rows in the column's sign-off configuration.
+
+7.16 Energy of the drawn calcomp in conversion
+    With the extracted calcomp in the energy bench the column took 11.29 pJ
+    per conversion at tt, 8.14 pJ of it from vdd, against 7.32 pJ (4.21 pJ
+    from vdd) with the same schematic (energy bench, tt, extracted and
+    --schematic). One calcomp converting at tap 4 took 0.839 pJ per
+    conversion extracted and 0.371 pJ on its schematic (scratch deck, tt).
+    Summing each net's drawn capacitance times its rise per conversion put
+    most of the difference on the nets that toggle in every conversion:
+    sample_b (38.4 fF of wire) and sample (30.1 fF), which ran from the
+    switch drivers at the far end of the gate row to the copies' sampling
+    switches beside the core, ready (13.0 fF), clk and clk_b. Putting the
+    switch drivers at the head of the gate row, above the switches, with the
+    channel's tracks in a new order that met the same checks, took sample and
+    sample_b to 12.3 and 23.1 fF and the calcomp to 0.712 pJ (same deck), but
+    the extracted fine step away from zero at tap 1 fell from 3.40 to 2.66 mV
+    at ss_cold (steps bench, extracted), so that layout was not kept. The row
+    energy_per_conversion stays unmet: even at 0.712 pJ, seven calcomps leave
+    no room under 8 pJ for the ladder's 1.93 pJ, VREF's 0.89 pJ and the rest
+    of vdd.
 

@@ -176,10 +176,15 @@ The findings are listed in the following table.
        spread at tap 7 at 1.62 V, 0 C and slow nfets from about 100 mV sigma
        to 7 mV (Design notes, sections 4.13 and 4.16). The fine step away
        from zero read 2.23 mV of trim at fs_hot, just under half its
-       nominal, until the fine plates grew to 1.3 um (section 4.17).
-     - steps bench at every corner (rows pump_coarse_step_min and _max,
-       pump_fine_step_min and _max, trim_reach printed); offset bench
-     - fixed
+       nominal, until the fine plates grew to 1.3 um (section 4.17). The
+       drawn pump node adds about 4 fF to the sharing, and the larger fine
+       plates are now 1.35 um: the extracted steps read 3.23 to 4.09 mV away
+       from zero and at most 8.55 mV towards it (sections 6.14 and 7.15). At
+       the crossing ss_cold_lowpass the step away from zero reads 2.94 mV,
+       under half the nominal at tt (Crossings, section 5).
+     - steps bench at every corner, extracted (rows pump_coarse_step_min and
+       _max, pump_fine_step_min and _max, trim_reach printed); offset bench
+     - fixed at the five corners; open at one crossing (listed)
    * - R3-3
      - The pump moves outside calibration: the direction latch was
        transparent in conversion and coarse fell while the pump nodes floated.
@@ -211,12 +216,15 @@ The findings are listed in the following table.
        bench had started with the tap copies afloat, which pulled taps 2 and
        3 down for some 16 conversions; the bench now wakes as the column
        does (Design notes, section 2.6). The drawn calcomp adds
-       16 fF to the top plate in each comparator; with Cpad re-trimmed to
-       5.55 um the extracted column reads 20.2 mV at tt, 8.6 mV at ss_cold
-       and 17.7 mV at ff_hot (margin bench, extracted, Design notes,
-       section 2.7), so the non-MIM share must fall further.
-     - margin bench at every corner (row top_plate_margin)
-     - open
+       16 fF to the top plate in each comparator, and Cpad is re-trimmed to
+       5.6 um, which sets the gain at tt midway between ss_cold and ff_hot:
+       the extracted column reads 26.80 mV at tt, 17.83 mV at ss_cold and
+       17.82 mV at ff_hot (margin bench, extracted, Design notes,
+       section 2.7). The row is met at every corner, at its limit at the two
+       MIM corners; more margin needs a smaller non-MIM share of the top
+       plate, which the seven comparators' inputs set.
+     - margin bench at every corner, extracted (row top_plate_margin)
+     - fixed, at the limit
    * - R3-6
      - The write test cannot fail: the rows written while converting had
        x = 0, and the request in clock 3 came after the decision.

@@ -31,7 +31,7 @@ def main(argv=None):
     parser.add_argument("--expected", default="benches/column_expected.txt")
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--out", default="doc/column_tt.png")
-    parser.add_argument("--title", default="Column bench at tt, schematic")
+    parser.add_argument("--title", default="Column bench at tt, extracted calcomps")
     args = parser.parse_args(argv)
     threshold = args.vdd / 2
     macs = column_post.read_expected(args.expected)

@@ -41,7 +41,7 @@ MET2_PIN = (69, 16)
 from comparator_core import (CUT, CUT_PITCH, DIFF_END, ENDCAP, IMPLANT, PITCH, TRACK_HALF, VT,
                              snap)
 
-FINGER_MAX = 2.0       # widest finger; wider devices are split
+FINGER_MAX = 4.0       # widest finger; wider devices are split
 TRACK_PITCH = 0.46     # met2 tracks in both channels
 SPAN_GAP = 0.7         # between two nets that share a track
 TAP_EVERY = 12.5       # at most this far from a tap to the next element
@@ -259,8 +259,8 @@ UPPER_TRACKS = [
     ["xtrim/hpre_b"],
     ["xtrim/park"],
     ["xtrim/park_b"],
-    ["xtrim/move"],
     ["xtrim/move_b"],
+    ["xtrim/move"],
     ["xtrim/move_coarse"],
     ["xtrim/move_coarse_b"],
     ["xtrim/step_fine"],

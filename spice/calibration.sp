@@ -122,12 +122,14 @@ xbpre_p    bias  hpre_b  tap  well  sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=0.5  a
 * Fine step
 * The fine packet is the difference of two plates swung in opposite directions,
 * smaller than the smallest MIM capacitor could give alone. The larger plate
-* is 1.3 um (1.56 fF of difference, about 5.7 mV of trim at 1.8 V). At
-* 1.25 um (1.28 fF) the sharing left 2.23 mV of trim in the step away from
-* zero at 0.19 V and fs_hot, and 1.3 um gives 3.08 mV there (steps bench,
-* schematic). Switches of 0.15 um (nfet) and 0.35 um (pfet) took at most
-* 1.1 fF off the node and left 2.15 mV.
-xfine     p_fine step_fine   sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
+* is 1.35 um, about 6.2 mV of trim at zero trim and tt (steps bench,
+* extracted). The drawn pump node carries about 4 fF more than the
+* schematic's, and with 1.3 um plates the step away from zero at 0.2 V of
+* trim fell to 2.45 mV at sf_cold (extracted); 1.35 um gives 3.23 mV there,
+* and the step towards zero stays within 8.55 mV at ff_hot. At 1.25 um the
+* schematic alone left 2.23 mV at fs_hot. Switches of 0.15 um (nfet) and
+* 0.35 um (pfet) took at most 1.1 fF off the node and left 2.15 mV.
+xfine     p_fine step_fine   sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
 xfine_b   p_fine step_fine_b sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xfmove_n   hold  move  p_fine  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42  pd=1.42
 xfmove_p   hold  move_b  p_fine  well  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42  pd=1.42
@@ -135,7 +137,7 @@ xfpark_n   tap  park  p_fine  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.5  a
 xfpark_p   tap  park_b  p_fine  well  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42  pd=1.42
 
 * Fine step into bias, plates swapped
-xqfine    q_fine step_fine_b sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
+xqfine    q_fine step_fine_b sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
 xqfine_b  q_fine step_fine   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xqfmove_n  bias  move  q_fine  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42  pd=1.42
 xqfmove_p  bias  move_b  q_fine  well  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42  pd=1.42
@@ -160,73 +162,76 @@ xqcpark_p  tap  park_b  q_coarse  well  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0
 * Pump timing
 * ============================================================================
 
-* The gates here and the plate drivers are 2 um p and 1 um n (2 um n in
+* The gates here and the plate drivers are 4 um p and 2 um n (4 um n in
 * series pairs), because the drawn cell hangs 20 to 40 fF of wire on park,
 * move, the plate nets and dir. At minimum width the extracted pump sequence
 * ran about 5 ns behind the falling clock, into the next decision, and both
 * steps of a pair moved the trim the same way (steps bench, tt, extracted;
-* the same netlist with its wiring cut to 30 % stepped as the schematic). The
-* latches' pass gates stay small, because they load decision_b and the latch
-* nodes.
+* the same netlist with its wiring cut to 30 % stepped as the schematic). At
+* 2 um p and 1 um n it still ran 2.5 ns late at 1.62 V, and the steps went
+* the wrong way at ss_cold. At 4 um and 2 um the plates still swing at about
+* the next rising edge at ss_cold, and some 6 % of a step lands in the clock
+* after it (steps bench, ss_cold, extracted). The latches' pass gates stay
+* small, because they load decision_b and the latch nodes.
 
 * Mode inverters. cal_b drives input switches, so its inverter sits on the
 * supply itself, as do cal and the gate of the negative input's switch: the
 * awake rail droops during each decision, and a switch gate on it in one mode
 * only left 1.9 mV more offset at tap 4 after calibration (offset bench,
 * sf_cold, sample 3).
-xcali_p cal_b cal well well sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xcali_n cal_b cal vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xhpri_p hpre_b hpre vdd well sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xhpri_n hpre_b hpre vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xcali_p cal_b cal well well sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xcali_n cal_b cal vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xhpri_p hpre_b hpre vdd well sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xhpri_n hpre_b hpre vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * arm = nor(clk, cal_b), high while calibrating with the comparator in reset
-xarm_p1 arm_mid clk vdd well sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xarm_p2 arm cal_b arm_mid well sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xarm_n1 arm clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xarm_n2 arm cal_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xarmi_p arm_b arm vdd well sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xarmi_n arm_b arm vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xarm_p1 arm_mid clk vdd well sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xarm_p2 arm cal_b arm_mid well sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xarm_n1 arm clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xarm_n2 arm cal_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xarmi_p arm_b arm vdd well sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xarmi_n arm_b arm vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * move = nor(arm_b, park_late), the pump nodes on the hold node
-xmov_p1 mov_mid arm_b vdd well sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmov_p2 move park_late mov_mid well sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmov_n1 move arm_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xmov_n2 move park_late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xmd1_p move_b move vdd well sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmd1_n move_b move vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xmd2_p move_late move_b vdd well sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmd2_n move_late move_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xmd3_p move_slow move_late vdd well sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmd3_n move_slow move_late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xmd4_p move_later move_slow vdd well sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmd4_n move_later move_slow vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmov_p1 mov_mid arm_b vdd well sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmov_p2 move park_late mov_mid well sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmov_n1 move arm_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmov_n2 move park_late vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmd1_p move_b move vdd well sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmd1_n move_b move vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmd2_p move_late move_b vdd well sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmd2_n move_late move_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmd3_p move_slow move_late vdd well sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmd3_n move_slow move_late vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmd4_p move_later move_slow vdd well sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmd4_n move_later move_slow vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * park = nor(move_later, wait), the pump nodes on the tap. In calibration the
 * pump nodes stay afloat until the latch is ready, so that no charge reaches the
 * tap before the decision.
-xwt_p1 wt_mid cal_b vdd well sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xwt_p2 wait ready wt_mid well sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xwt_n1 wait cal_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xwt_n2 wait ready vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xprk_p1 prk_mid move_later vdd well sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xprk_p2 park wait prk_mid well sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xprk_n1 park move_later vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xprk_n2 park wait vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xpd1_p park_b park vdd well sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xpd1_n park_b park vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xpd2_p park_late park_b vdd well sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xpd2_n park_late park_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xwt_p1 wt_mid cal_b vdd well sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xwt_p2 wait ready wt_mid well sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xwt_n1 wait cal_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xwt_n2 wait ready vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xprk_p1 prk_mid move_later vdd well sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xprk_p2 park wait prk_mid well sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xprk_n1 park move_later vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xprk_n2 park wait vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpd1_p park_b park vdd well sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpd1_n park_b park vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpd2_p park_late park_b vdd well sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpd2_n park_late park_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * Swing set-reset latch, set after the move switches close and reset after the
 * park switches close
-xsws_p1 sws_mid park_late vdd well sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xsws_p2 swing swing_b sws_mid well sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xsws_n1 swing park_late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsws_n2 swing swing_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xswr_p1 swr_mid move_late vdd well sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xswr_p2 swing_b swing swr_mid well sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xswr_n1 swing_b move_late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xswr_n2 swing_b swing vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsws_p1 sws_mid park_late vdd well sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xsws_p2 swing swing_b sws_mid well sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xsws_n1 swing park_late vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xsws_n2 swing swing_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xswr_p1 swr_mid move_late vdd well sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xswr_p2 swing_b swing swr_mid well sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xswr_n1 swing_b move_late vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xswr_n2 swing_b swing vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * The direction and coarse latches open only while the pump nodes are parked
 * in calibration. Outside calibration park stays high, and an open direction
@@ -235,46 +240,46 @@ xswr_n2 swing_b swing vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29
 * float, so it is taken only while they are parked.
 
 * park_cal = and(park, cal)
-xpc_p1 park_cal_b park vdd well sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xpc_p2 park_cal_b cal vdd well sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xpc_n1 park_cal_b park pc_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xpc_n2 pc_mid cal vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xpci_p park_cal park_cal_b vdd well sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xpci_n park_cal park_cal_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpc_p1 park_cal_b park vdd well sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpc_p2 park_cal_b cal vdd well sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpc_n1 park_cal_b park pc_mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpc_n2 pc_mid cal vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpci_p park_cal park_cal_b vdd well sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpci_n park_cal park_cal_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * Direction latch
 xdl_n      hold_dir  park_cal  decision_b  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  as=0.122  ad=0.122  ps=1.42  pd=1.42
 xdl_p      hold_dir  park_cal_b  decision_b  well  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  as=0.122  ad=0.122  ps=1.42  pd=1.42
-xdli_p dir hold_dir vdd well sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xdli_n dir hold_dir vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdlb_p dir_b dir vdd well sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xdlb_n dir_b dir vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdli_p dir hold_dir vdd well sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xdli_n dir hold_dir vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xdlb_p dir_b dir vdd well sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xdlb_n dir_b dir vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xdk_n      hold_dir  park_cal_b  dir_b  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  as=0.122  ad=0.122  ps=1.42  pd=1.42
 xdk_p      hold_dir  park_cal  dir_b  well  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  as=0.122  ad=0.122  ps=1.42  pd=1.42
 
 * Coarse latch
 xcl_n      hold_coarse  park_cal    coarse     vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  as=0.122  ad=0.122  ps=1.42  pd=1.42
 xcl_p      hold_coarse  park_cal_b  coarse     well  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  as=0.122  ad=0.122  ps=1.42  pd=1.42
-xcli_p coarse_b hold_coarse vdd well sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xcli_n coarse_b hold_coarse vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xclb_p coarse_held coarse_b vdd well sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xclb_n coarse_held coarse_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xcli_p coarse_b hold_coarse vdd well sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xcli_n coarse_b hold_coarse vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xclb_p coarse_held coarse_b vdd well sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xclb_n coarse_held coarse_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xck_n      hold_coarse  park_cal_b  coarse_held  vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  as=0.122  ad=0.122  ps=1.42  pd=1.42
 xck_p      hold_coarse  park_cal    coarse_held  well  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  as=0.122  ad=0.122  ps=1.42  pd=1.42
 
 * Coarse gating
-xmcg_p1 move_coarse_b move vdd well sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmcg_p2 move_coarse_b coarse_held vdd well sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmcg_n1 move_coarse_b move mcg_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmcg_n2 mcg_mid coarse_held vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmcgi_p move_coarse move_coarse_b vdd well sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmcgi_n move_coarse move_coarse_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xscg_p1 swing_coarse_b swing vdd well sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xscg_p2 swing_coarse_b coarse_held vdd well sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xscg_n1 swing_coarse_b swing scg_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xscg_n2 scg_mid coarse_held vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xscgi_p swing_coarse swing_coarse_b vdd well sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xscgi_n swing_coarse swing_coarse_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmcg_p1 move_coarse_b move vdd well sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmcg_p2 move_coarse_b coarse_held vdd well sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmcg_n1 move_coarse_b move mcg_mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmcg_n2 mcg_mid coarse_held vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmcgi_p move_coarse move_coarse_b vdd well sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmcgi_n move_coarse move_coarse_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xscg_p1 swing_coarse_b swing vdd well sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xscg_p2 swing_coarse_b coarse_held vdd well sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xscg_n1 swing_coarse_b swing scg_mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xscg_n2 scg_mid coarse_held vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xscgi_p swing_coarse swing_coarse_b vdd well sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xscgi_n swing_coarse swing_coarse_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * ============================================================================
 * Plate drivers
@@ -282,27 +287,27 @@ xscgi_n swing_coarse swing_coarse_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 a
 
 * step = xor(dir, swing). A high decision parks the plate high and lowers the
 * hold node on the swing, a low one raises it.
-xsf_p1 sf_mid dir_b vdd well sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xsf_p2 sf_mid swing_b vdd well sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xsf_p3 step_fine dir sf_mid well sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xsf_p4 step_fine swing sf_mid well sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xsf_n1 step_fine dir sf_a vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsf_n2 sf_a swing vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsf_n3 step_fine dir_b sf_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsf_n4 sf_b swing_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsf_p1 sf_mid dir_b vdd well sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xsf_p2 sf_mid swing_b vdd well sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xsf_p3 step_fine dir sf_mid well sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xsf_p4 step_fine swing sf_mid well sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xsf_n1 step_fine dir sf_a vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xsf_n2 sf_a swing vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xsf_n3 step_fine dir_b sf_b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xsf_n4 sf_b swing_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-xsc_p1 sc_mid dir_b vdd well sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xsc_p2 sc_mid swing_coarse_b vdd well sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xsc_p3 step_coarse dir sc_mid well sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xsc_p4 step_coarse swing_coarse sc_mid well sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xsc_n1 step_coarse dir sc_a vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsc_n2 sc_a swing_coarse vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsc_n3 step_coarse dir_b sc_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsc_n4 sc_b swing_coarse_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsc_p1 sc_mid dir_b vdd well sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xsc_p2 sc_mid swing_coarse_b vdd well sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xsc_p3 step_coarse dir sc_mid well sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xsc_p4 step_coarse swing_coarse sc_mid well sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xsc_n1 step_coarse dir sc_a vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xsc_n2 sc_a swing_coarse vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xsc_n3 step_coarse dir_b sc_b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xsc_n4 sc_b swing_coarse_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-xsfi_p step_fine_b step_fine vdd well sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xsfi_n step_fine_b step_fine vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsci_p step_coarse_b step_coarse vdd well sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xsci_n step_coarse_b step_coarse vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsfi_p step_fine_b step_fine vdd well sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xsfi_n step_fine_b step_fine vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xsci_p step_coarse_b step_coarse vdd well sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xsci_n step_coarse_b step_coarse vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 .ends calibration

@@ -25,13 +25,16 @@ xdummy  top    pre_b  top  vss  sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 as=1.74 a
 * Padding capacitor
 * ----------------------------------------------------------------------------
 
-* Cpad + Cpar = 2 Cu. Cpar is 330 fF at tt with the calcomp's schematic: it
-* holds seven comparator inputs with their 4/4 um input switches, the
-* precharge switch and its dummy, and the top net's wire loads. With Cu at
-* 254.9 fF, Cpad is w=l=9.3, 180.1 fF at tt, and Ctop is 4.59 pF. The drawn
-* calcomp adds 16 fF of wiring for each comparator (444 fF of Cpar), and
-* with it Cpad must be w=l=5.55 (Design notes, section 2.7).
-xpad    top    vss    sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3
+* Cpad + Cpar = 2 Cu. Cpar is 444 fF at tt with the drawn calcomps: it
+* holds seven comparator inputs with their 4/4 um input switches and 16 fF
+* of drawn wiring each, the precharge switch and its dummy, and the top net's
+* wire loads. With Cu at 254.9 fF, w=l=5.55 gives 8/9 at tt and Ctop 4.59 pF.
+* Cpar does not follow the MIM corner, so the gain is 0.8975 at ss_cold and
+* 0.8757 at ff_hot; w=l=5.6 sets the tt gain midway, where the margin at
+* ss_cold and at ff_hot are equal (17.83 and 17.82 mV, margin bench,
+* extracted; Design notes, section 2.7). The calcomp's schematic alone left
+* 330 fF and needed w=l=9.3.
+xpad    top    vss    sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 
 * Estimated wire load of the top net from the array to the comparators
 cw_top  top    vss    10f
