@@ -466,6 +466,18 @@ named.
     run's deck). Each step is now read from before its clock to two clocks
     later, over the idle clock that follows it.
 
+6.15 Timestep collapse in one column run
+    With the extracted calcomp in every bench, the column run at tt, sample 1,
+    stopped at 285.05 ns with "Timestep too small" (6.25e-22 s, cause
+    unrecorded) on the rising clock edge of a calibration decision, in the
+    CI run of 0d92f5f; the other nine column runs went through, and the same
+    run with Cpad at 5.55 um had gone through as well. The same deck went
+    past that point with Gear integration, and with rshunt at 1e13, which
+    section 7.9 had found to stop the extracted offset bench at 1e15. The
+    configurations now select Gear. With it the flip bench still reads one
+    decision change, the offset bench at tt 1.05 and 1.54 mV (two samples)
+    and the steps at ss_cold 3.36 mV at least (extracted).
+
 7 Layout
 --------
 

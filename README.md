@@ -41,15 +41,11 @@ and control signals reach the blocks through sky130_fd_sc_hd buffers at transist
 
 ## 2 Results
 
-Every figure below comes from the schematic of the column, with the RTL sequencer in the loop through ngspice's
-d_cosim and Icarus, except the calcomp's decision time, which comes from its extracted layout. They were made by
-`bash .ci/run` on a clean clone of commit 2adfb7f with an empty HOME (`signoff run` of signoff/calcomp.toml and
-signoff/wesmar.toml at the corners and seeds of the locked limits). The commit after it changes only the
-documents and the plot. A row that is not met is listed in signoff/pending with its reason.
-
-The specification sets offset_residual, offset_drift and energy_per_conversion on the extracted comparator. The
-calcomp is drawn, DRC-clean and LVS-matched, but the column's configuration still simulates its schematic, so
-these three rows are schematic figures (signoff/pending, calcomp_extracted).
+Every figure below comes from the column with the calcomp's drawn layout, extracted with capacitance only, in
+every bench, the other blocks from their schematics and the RTL sequencer in the loop through ngspice's d_cosim
+and Icarus. The figures were made by `bash .ci/run` on a clean clone of commit 0d92f5f with an empty HOME
+(`signoff run` of signoff/calcomp.toml and signoff/wesmar.toml at the corners and seeds of the locked limits).
+A row that is not met is listed in signoff/pending with its reason.
 
 | Row | Limit | Result | Corner, samples | State |
 |---|---|---|---|---|
@@ -84,7 +80,7 @@ doc/plot_column.py makes it (`make plots`) from the column.dat files of a run.
 
 ![Layout of the calibrated comparator](doc/calcomp_layout.png)
 
-The calcomp's layout (310.7 um by 35.3 um, 10966 um2) is drawn by layout/calcomp.py, with the comparator core
+The calcomp's layout (305.9 um by 39.3 um, 12023 um2) is drawn by layout/calcomp.py, with the comparator core
 drawn by layout/comparator_core.py; doc/plot_layout.py makes the plot (`make layout-plot`). The core (22.2 um
 by 18.8 um) is placed and wired by hand, with the input and compensation pairs as common-centroid quads with
 dummies and the two halves of the latch mirrored about the quads' axis. The calcomp's switches and pump form
@@ -92,11 +88,6 @@ a lower row beside the core, its gates an upper row drawn mirrored about the cha
 and every track is assigned by hand in a table that the script checks. The pump capacitors lie under their
 switches, and the two tap copies and the hold and bias capacitors lie below the lower row as interleaved
 halves. Magic and KLayout find no DRC error and netgen matches the layout (calcomp configuration).
-
-The column's configuration still simulates the calcomp's schematic. The extracted cell decides within 2.5 ns
-at tt, ss_cold and ff_hot and calibrates at tt, but at 1.62 V its pump sequence runs late enough that the
-steps go the wrong way (Design notes, section 7.14), so offset_residual, offset_drift and energy_per_conversion
-are still schematic figures (signoff/pending, calcomp_extracted).
 
 ## 3 Ports
 
@@ -188,7 +179,8 @@ earliest count the rule allows.
 The calibrated comparator also has a configuration of its own, signoff/calcomp.toml, of kind analog: its
 layout (build/gds/calcomp.gds from layout/calcomp.py, `make layout`) passes DRC in Magic and KLayout and LVS in
 netgen there, and the delay bench (benches/calcomp_delay.sp) simulates the extracted cell at tt, ss_cold and
-ff_hot.
+ff_hot. The column's configuration names the same layout, so every bench of the column simulates the calcomp's
+extracted netlist (capacitance only).
 
 ## 6 Set-up and tests
 
