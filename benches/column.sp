@@ -9,6 +9,11 @@ Wesmar column bench: wake-up, calibration and every MAC value
 * 100 MHz bench clock with 100 ps edges, first rising edge at 5 ns
 vclk clk_src 0 pulse(0 {vdd} 4.95n 100p 100p 4.9n 10n)
 
+* Without a path to ground on every node, KLU stopped one run at tt with the
+* timestep collapsed on a calibration clock edge (Design notes, section 6.15).
+* 10 TOhm moves a 1 pF hold node by 2 uV in 20 us, hold and bias alike.
+.option rshunt=1e13
+
 .csparam tstop={tstop}
 
 .control

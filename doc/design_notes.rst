@@ -472,11 +472,11 @@ named.
     unrecorded) on the rising clock edge of a calibration decision, in the
     CI run of 0d92f5f; the other nine column runs went through, and the same
     run with Cpad at 5.55 um had gone through as well. The same deck went
-    past that point with Gear integration, and with rshunt at 1e13, which
-    section 7.9 had found to stop the extracted offset bench at 1e15. The
-    configurations now select Gear. With it the flip bench still reads one
-    decision change, the offset bench at tt 1.05 and 1.54 mV (two samples)
-    and the steps at ss_cold 3.36 mV at least (extracted).
+    past that point with Gear integration and with rshunt at 1e13. Gear took
+    about twice as long in every bench (offset bench at tt, 12 min against
+    about 6 on the same loaded machine), which the CI time cannot carry, so
+    the column deck alone sets rshunt at 1e13. Section 7.9 had found rshunt
+    at 1e15 to stop the extracted offset bench, which keeps none.
 
 7 Layout
 --------
