@@ -10,8 +10,10 @@ Wesmar column bench: wake-up, calibration and every MAC value
 vclk clk_src 0 pulse(0 {vdd} 4.95n 100p 100p 4.9n 10n)
 
 * Without a path to ground on every node, KLU stopped one run at tt with the
-* timestep collapsed on a calibration clock edge (Design notes, section 6.15).
-* 10 TOhm moves a 1 pF hold node by 2 uV in 20 us, hold and bias alike.
+* timestep collapsed on a calibration clock edge. With it that run goes
+* through, but the run at ss_cold, sample 2, stops the same way (Design
+* notes, section 6.15). 10 TOhm moves a 1 pF hold node by 2 uV in 20 us,
+* hold and bias alike.
 .option rshunt=1e13
 
 .csparam tstop={tstop}

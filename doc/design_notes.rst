@@ -476,7 +476,14 @@ named.
     about twice as long in every bench (offset bench at tt, 12 min against
     about 6 on the same loaded machine), which the CI time cannot carry, so
     the column deck alone sets rshunt at 1e13. Section 7.9 had found rshunt
-    at 1e15 to stop the extracted offset bench, which keeps none.
+    at 1e15 to stop the extracted offset bench, which keeps none. Not fixed:
+    in the CI run of 2d58568, with rshunt, the column run at ss_cold,
+    sample 2, stopped the same way at 860.05 ns, a falling clock edge, while
+    the tt runs went through. Both stops sit on an edge of the bench clock,
+    with the timestep cut to 6.25e-22 s and no node named, which points at
+    the time steps around a breakpoint rather than at one node of the
+    circuit. No setting has yet been found that runs all ten column runs at
+    the trapezoidal rule's speed.
 
 7 Layout
 --------

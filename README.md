@@ -43,39 +43,42 @@ and control signals reach the blocks through sky130_fd_sc_hd buffers at transist
 
 Every figure below comes from the column with the calcomp's drawn layout, extracted with capacitance only, in
 every bench, the other blocks from their schematics and the RTL sequencer in the loop through ngspice's d_cosim
-and Icarus. The figures were made by `bash .ci/run` on a clean clone of commit 0d92f5f with an empty HOME
-(`signoff run` of signoff/calcomp.toml and signoff/wesmar.toml at the corners and seeds of the locked limits).
-A row that is not met is listed in signoff/pending with its reason.
+and Icarus. The column and offset figures come from `bash .ci/run` on a clean clone of commit 2d58568 with an
+empty HOME (`signoff run` at the corners and seeds of the locked limits); that run was not complete when these
+figures were taken, and its column run at ss_cold, sample 2, stopped with a collapsed timestep (Design notes,
+section 6.15), so CI is not green on this design. The other figures come from `signoff sim` of one bench at a
+time on a working tree whose spice/, benches/ (except the column deck's rshunt line) and layout/ files equal
+those of 2d58568. A row that is not met is listed in signoff/pending with its reason.
 
 | Row | Limit | Result | Corner, samples | State |
 |---|---|---|---|---|
 | Code errors over the MAC values, typical corner | 0 | 0 of 23 conversions in both samples | tt, 2 samples | met |
-| Code errors over the MAC values, every corner | 0 | 0 in every run | all corners, 2 samples | met |
-| Clocks from wake-up to settled | at most 64 | 26 in every run | all corners, 2 samples | met |
-| Settling within 32 clocks (stretch) | at most 32 | 26 in every run | all corners, 2 samples | met |
-| Residual offset after calibration, taps 1, 4, 7 | at most 5 mV | 0.55 to 2.33 (tt), 0.50 to 2.52 (ss_cold), 0.33 to 2.17 (ff_hot), 0.82 to 3.85 (sf_cold), 1.02 to 2.42 mV (fs_hot) | all corners, 16 samples | met on the schematic |
-| Uncalibrated offset, same taps | printed | 1.79 to 11.68 (tt), 2.55 to 9.00 (ss_cold), 1.12 to 10.48 (ff_hot), 2.52 to 10.67 (sf_cold), 3.60 to 9.08 mV (fs_hot) | all corners, 16 samples | printed |
-| Offset drift over 20 us, trim forced to 0.25 V | at most 1 mV | 0.004 to 0.432 mV, trim droop -0.018 to -0.021 mV | ff_hot, 4 samples | met on the schematic |
-| Energy per conversion at 25 MS/s | at most 8 pJ | 7.10 pJ (vdd, vpre, vref, vladder and the clock input; sequencer's own energy not included) | tt | met on the schematic, sequencer pending |
-| Sleep current | at most 200 nA | 61.4 nA | ff_hot | met |
-| Input noise, estimate from .noise | at most 1 mV (stretch) | 0.36 to 0.46 mV rms | all five corners | met |
-| Decision changes of one calcomp swept across its threshold (project row) | exactly 1 | 1 | tt | met |
-| Coarse pump step, mV of trim (project rows) | 11.4 to 45.6 | 19.9 to 31.4 | all five corners | met |
-| Fine pump step, mV of trim (project rows) | 2.3 to 9.2 | 3.06 to 7.44 | all five corners | met |
-| Trim reach at +-0.2 V of trim (printed) | printed | 25.0 to 28.3 mV | all five corners | printed |
-| Top-plate margin before the decision (project row) | at least 17.8 mV | 25.9 (tt), 18.4 (ss_cold), 21.6 (ff_hot), 21.5 (sf_cold), 27.0 mV (fs_hot) | all five corners | met on the schematic |
-| Calcomp decision time at 5 mV, extracted (calcomp configuration) | at most 2.5 ns | 1.39 ns (tt), 2.08 ns (ss_cold), 1.12 ns (ff_hot) | tt, ss_cold, ff_hot | met |
+| Code errors over the MAC values, every corner | 0 | 0 in every run that ended (9 of 10 runs) | all corners, 2 samples | not shown: ss_cold sample 2 stopped |
+| Clocks from wake-up to settled | at most 64 | 26 in every run that ended | all corners, 2 samples | not shown: ss_cold sample 2 stopped |
+| Settling within 32 clocks (stretch) | at most 32 | 26 in every run that ended | all corners, 2 samples | as above |
+| Residual offset after calibration, taps 1, 4, 7 | at most 5 mV | 0.38 to 2.19 (tt, 16 of 16), 0.72 to 2.65 (ss_cold, 13 of 16) mV | all corners, 16 samples | met in every sample that ended; samples of ss_cold, ff_hot, sf_cold, fs_hot not ended |
+| Uncalibrated offset, same taps | printed | 2.19 to 11.89 (tt, 16 of 16), 1.87 to 10.69 (ss_cold, 13 of 16) mV | all corners, 16 samples | printed |
+| Offset drift over 20 us, trim forced to 0.25 V | at most 1 mV | 0.003 to 0.551 mV | ff_hot, 4 samples (drift bench, signoff sim) | met |
+| Energy per conversion at 25 MS/s | at most 8 pJ | 11.29 pJ (vdd 8.14, vladder 1.93, vref 0.93, clock input 0.30; sequencer's own energy not included) | tt (energy bench, signoff sim) | not met, pending |
+| Sleep current | at most 200 nA | 116.9 nA | ff_hot (sleep bench, signoff sim) | met |
+| Input noise, estimate from .noise | at most 1 mV (stretch) | 0.36 to 0.46 mV rms (comparator core's schematic, CI run of 2adfb7f) | all five corners | met |
+| Decision changes of one calcomp swept across its threshold (project row) | exactly 1 | 1 at each of the seven crossings (make crossings, extracted); not run at tt on this design | crossings | not run at tt |
+| Coarse pump step, mV of trim (project rows) | 13.2 to 45.6 | 18.6 to 31.5 | all five corners (steps bench, signoff sim) | met |
+| Fine pump step, mV of trim (project rows) | 3.1 to 9.2 | 3.23 to 8.55 | all five corners (steps bench, signoff sim) | met |
+| Trim reach at +-0.2 V of trim (printed) | printed | 28.7 to 34.9 mV | all five corners | printed |
+| Top-plate margin before the decision (project row) | at least 17.8 mV | 26.80 (tt), 17.83 (ss_cold), 17.82 (ff_hot), 22.52 (sf_cold), 25.51 mV (fs_hot) | all five corners (margin bench, signoff sim) | met, at the limit at ss_cold and ff_hot |
+| Calcomp decision time at 5 mV, extracted (calcomp configuration) | at most 2.5 ns | 2.14 ns at worst (ss_cold) | tt, ss_cold, ff_hot (signoff run of the calcomp configuration) | met |
 | Model agreement, sequencer bench and reset, flow | see limits | not built | | pending |
 
-In the same CI run the energy splits as 3.95 pJ from vdd (comparators, clock gate, buffers and bitcells), 1.93 pJ
-from the ladder (vladder), 0.93 pJ from VREF (bottom plates) and 0.30 pJ from the clock input. vpre takes 0.04 pJ
-back, which counts as zero. The drift figure is the difference of two searched thresholds. It read 0.004 to
-0.076 mV in the CI run of 93a6fb6, with the same trim droop, which points at the two searches rather than the hold.
+vpre takes 0.04 pJ back in the energy bench, which counts as zero. The calcomp's own energy in conversion is
+0.839 pJ extracted against 0.371 pJ on its schematic (scratch deck of one calcomp), because the drawn wiring of
+sample, sample_b, ready, clk and clk_b moves in every conversion (Design notes, section 7.16).
 
 ![Codes and calibration decisions of the column bench at tt](doc/column_tt.png)
 
-The plot shows the code read at each valid strobe of the column bench at tt in both samples of the same CI run
-against the code of its MAC value, and each comparator's decisions over the 64 calibration clocks (schematic).
+The plot shows the code read at each valid strobe of the column bench at tt in both samples against the code of
+its MAC value, and each comparator's decisions over the 64 calibration clocks (both tt samples of the CI run of
+2d58568 above, extracted calcomps).
 doc/plot_column.py makes it (`make plots`) from the column.dat files of a run.
 
 ![Layout of the calibrated comparator](doc/calcomp_layout.png)
@@ -199,10 +202,12 @@ in signoff/).
 
 `bash .ci/run` installs the system packages that it uses and then runs `make test`. The set-up makes a Python
 virtual environment in build/venv with numpy, scipy, pytest, matplotlib (for the datasheet plots) and gdstk (for
-the layout), builds the sequencer for Icarus and draws the calcomp (`make layout`). A column run at tt takes about
-16 to 20 minutes, because each of its two samples runs on one core. The whole CI run of 2adfb7f took 83 minutes
-on 8 cores, of which about 40 minutes shared the cores with a second CI run; the column's configuration took 82
-of them.
+the layout), builds the sequencer for Icarus and draws the calcomp (`make layout`). A column run at tt with the
+extracted calcomps takes about 24 minutes, because each of its two samples runs on one core. In the CI run of
+2d58568 the ten column runs took about 25 minutes each, eight at a time, and the 80 offset runs about 5 to 6
+minutes each with every core busy. That run had not finished when these figures were taken. From those rates
+the column and offset benches alone take about 75 minutes, so the whole CI run is estimated at well over the
+45 minutes aimed at and close to its 120-minute limit; its measured time is not known yet.
 
 `make crossings` runs the short benches once at the crossings of the specification's ranges that the locked
 corners leave out, outside CI (crossings/crossings.toml; results in the Crossings document).
@@ -225,4 +230,7 @@ corners leave out, outside CI (crossings/crossings.toml; results in the Crossing
 ## 8 Open items
 
 Every row and part of the specification that is not met or not built yet is listed in signoff/pending, which
-CI prints.
+CI prints. One failure is not a figure and is not listed there: with the extracted calcomps, some column runs
+stop with a collapsed timestep on an edge of the bench clock (tt, sample 1, without rshunt; ss_cold, sample 2,
+with it), so code_errors and settle_clocks cannot be judged in those runs and CI fails (Design notes,
+section 6.15).
