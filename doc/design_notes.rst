@@ -482,8 +482,12 @@ named.
     the tt runs went through. Both stops sit on an edge of the bench clock,
     with the timestep cut to 6.25e-22 s and no node named, which points at
     the time steps around a breakpoint rather than at one node of the
-    circuit. No setting has yet been found that runs all ten column runs at
-    the trapezoidal rule's speed.
+    circuit. A copy of the stopped run's deck with ngspice's minimum
+    breakpoint spacing set (.option minbreak at 1e-13 s, and at 1e-11 s, each
+    beside rshunt) went through to 900 ns, past the stop (run by hand, ss_cold,
+    sample 2, xtrtol 7). One case is not enough to adopt it: it has not been
+    run in all ten column runs nor without rshunt, so no setting has yet been
+    shown to run every column run at the trapezoidal rule's speed.
 
 7 Layout
 --------
