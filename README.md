@@ -56,12 +56,12 @@ those of 2d58568. A row that is not met is listed in signoff/pending with its re
 | Code errors over the MAC values, every corner | 0 | 0 in every run that ended (9 of 10 runs) | all corners, 2 samples | not shown: ss_cold sample 2 stopped |
 | Clocks from wake-up to settled | at most 64 | 26 in every run that ended | all corners, 2 samples | not shown: ss_cold sample 2 stopped |
 | Settling within 32 clocks (stretch) | at most 32 | 26 in every run that ended | all corners, 2 samples | as above |
-| Residual offset after calibration, taps 1, 4, 7 | at most 5 mV | 0.38 to 2.19 (tt), 0.72 to 2.65 (ss_cold), 0.52 to 2.77 (ff_hot) mV in 16 samples each; 1.22 to 3.21 mV (sf_cold) in the 11 of 16 samples that had ended; fs_hot not ended | all corners, 16 samples | met in every sample that ended |
+| Residual offset after calibration, taps 1, 4, 7 | at most 5 mV | 0.38 to 2.19 (tt), 0.72 to 2.65 (ss_cold), 0.52 to 2.77 (ff_hot), 0.95 to 3.21 mV (sf_cold) in 16 samples each; 0.67 to 2.04 mV (fs_hot) in the 13 of 16 samples that had ended | all corners, 16 samples | met in every sample that ended |
 | Uncalibrated offset, same taps | printed | 2.19 to 11.89 (tt), 1.72 to 10.69 (ss_cold), 2.26 to 12.32 (ff_hot), 1.91 to 9.80 mV (sf_cold, 11 samples) | all corners, 16 samples | printed |
 | Offset drift over 20 us, trim forced to 0.25 V | at most 1 mV | 0.003 to 0.551 mV | ff_hot, 4 samples (drift bench, signoff sim) | met |
 | Energy per conversion at 25 MS/s | at most 8 pJ | 11.29 pJ (vdd 8.14, vladder 1.93, vref 0.93, clock input 0.30; sequencer's own energy not included) | tt (energy bench, signoff sim) | not met, pending |
 | Sleep current | at most 200 nA | 116.9 nA | ff_hot (sleep bench, signoff sim) | met |
-| Input noise, estimate from .noise | at most 1 mV (stretch) | 0.36 to 0.46 mV rms (comparator core's schematic, CI run of 2adfb7f) | all five corners | met |
+| Input noise, estimate from .noise | at most 1 mV (stretch) | 0.36 to 0.46 mV rms (comparator core's schematic, CI run of 2d58568) | all five corners | met |
 | Decision changes of one calcomp swept across its threshold (project row) | exactly 1 | 1 at each of the seven crossings (make crossings, extracted); not run at tt on this design | crossings | not run at tt |
 | Coarse pump step, mV of trim (project rows) | 13.2 to 45.6 | 18.6 to 31.5 | all five corners (steps bench, signoff sim) | met |
 | Fine pump step, mV of trim (project rows) | 3.1 to 9.2 | 3.23 to 8.55 | all five corners (steps bench, signoff sim) | met |
