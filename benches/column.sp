@@ -9,12 +9,16 @@ Wesmar column bench: wake-up, calibration and every MAC value
 * 100 MHz bench clock with 100 ps edges, first rising edge at 5 ns
 vclk clk_src 0 pulse(0 {vdd} 4.95n 100p 100p 4.9n 10n)
 
-* Without a path to ground on every node, KLU stopped one run at tt with the
-* timestep collapsed on a calibration clock edge. With it that run goes
-* through, but the run at ss_cold, sample 2, stops the same way (Design
-* notes, section 6.15). 10 TOhm moves a 1 pF hold node by 2 uV in 20 us,
-* hold and bias alike.
-.option rshunt=1e13
+* Two column runs on the extracted calcomp stopped on a bench-clock edge with
+* the timestep cut to 6.25e-22 s and no node named: tt, sample 1, at 285.05 ns
+* without rshunt, and ss_cold, sample 2, at 860.05 ns with it. Gear
+* integration carried the first through, and xmu = 0.45 carried both; a
+* minimum breakpoint spacing of 10 ps carried neither. xmu below 0.5 mixes a
+* little backward Euler into the trapezoidal rule, which damps its ringing,
+* and keeps its run time, where Gear doubles it (Design notes, section
+* 6.15). rshunt stays: 10 TOhm moves a 1 pF hold node by 2 uV in 20 us, hold
+* and bias alike.
+.option rshunt=1e13 xmu=0.45
 
 .csparam tstop={tstop}
 

@@ -10,5 +10,7 @@ Wesmar sleep bench: column current with the ladder off and weights held
 .include sleep_stimulus.inc
 .include column_rig.inc
 
-.tran 0.5n {tstop}
+* Steps of up to 5 ns: while the clock runs its edges and the decisions set
+* the step, and asleep nothing moves faster than the discharge above.
+.tran 0.5n {tstop} 0 5n
 .meas tran sleep_na param='1e9*(abs(i_vdd) + abs(i_vpre) + abs(i_vref) + abs(i_vladder))'

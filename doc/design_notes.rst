@@ -466,28 +466,98 @@ named.
     run's deck). Each step is now read from before its clock to two clocks
     later, over the idle clock that follows it.
 
-6.15 Timestep collapse in one column run
+6.15 Timestep collapse in two column runs
     With the extracted calcomp in every bench, the column run at tt, sample 1,
     stopped at 285.05 ns with "Timestep too small" (6.25e-22 s, cause
     unrecorded) on the rising clock edge of a calibration decision, in the
-    CI run of 0d92f5f; the other nine column runs went through, and the same
-    run with Cpad at 5.55 um had gone through as well. The same deck went
-    past that point with Gear integration and with rshunt at 1e13. Gear took
-    about twice as long in every bench (offset bench at tt, 12 min against
-    about 6 on the same loaded machine), which the CI time cannot carry, so
-    the column deck alone sets rshunt at 1e13. Section 7.9 had found rshunt
-    at 1e15 to stop the extracted offset bench, which keeps none. Not fixed:
-    in the CI run of 2d58568, with rshunt, the column run at ss_cold,
-    sample 2, stopped the same way at 860.05 ns, a falling clock edge, while
-    the tt runs went through. Both stops sit on an edge of the bench clock,
-    with the timestep cut to 6.25e-22 s and no node named, which points at
-    the time steps around a breakpoint rather than at one node of the
-    circuit. A copy of the stopped run's deck with ngspice's minimum
-    breakpoint spacing set (.option minbreak at 1e-13 s, and at 1e-11 s, each
-    beside rshunt) went through to 900 ns, past the stop (run by hand, ss_cold,
-    sample 2, xtrtol 7). One case is not enough to adopt it: it has not been
-    run in all ten column runs nor without rshunt, so no setting has yet been
-    shown to run every column run at the trapezoidal rule's speed.
+    CI run of 0d92f5f; the other nine column runs went through. Gear
+    integration carried that deck past the stop but took about twice as long
+    in every bench (offset bench at tt, 12 min against about 6 on the same
+    loaded machine), which the CI time cannot carry. rshunt at 1e13 in the
+    column deck carried the tt run through as well, but in the CI run of
+    2d58568 the column run at ss_cold, sample 2, stopped the same way at
+    860.05 ns, a falling clock edge.
+
+    Cause: both stops sit on an edge of the bench clock, where the timestep
+    is cut by eight after each failed Newton solve until it falls below
+    ngspice's smallest step, with no node named. Copies of the two stopped
+    runs' decks (their run folders' netlists and ngspice settings, including
+    the sign-off's compatibility mode, cut to 300 ns and 880 ns, run by hand
+    beside each other) gave:
+
+    ========================  ======================  ======================
+    setting                   tt, sample 1 (285 ns)   ss_cold, sample 2 (860 ns)
+    ========================  ======================  ======================
+    as run in CI              stops at 285.05 ns      stops at 860.05 ns
+    minbreak = 1e-11 s        stops at 285.05 ns      stops at 860.05 ns
+    xmu = 0.45                runs to 300 ns          runs to 880 ns
+    ========================  ======================  ======================
+
+    A minimum breakpoint spacing changes nothing, so it is not two
+    breakpoints too close together. Gear and a damped trapezoidal rule both
+    pass, so it is the trapezoidal rule's undamped ringing of a capacitor
+    current at the edge, which leaves Newton no consistent solution however
+    small the step. (An earlier hand run that seemed to show minbreak passing
+    had been run without the sign-off's compatibility mode, so it was
+    another simulation; it is withdrawn.)
+
+    Fix: the column deck sets xmu = 0.45, which mixes a little backward Euler
+    into each trapezoidal step. Its run time stayed that of the plain rule
+    (880 ns at ss_cold in 1150 s against 1123 s to the stop at 860 ns, four
+    runs sharing the machine). The other benches ran through at every corner
+    with the plain rule and keep it, so their figures stand as measured.
+    Every column run of this design at the five corners is in the signoff
+    sim runs of section 6.16.
+
+6.16 Column runs at every corner with the damped rule
+    With xmu = 0.45 and rshunt at 1e13 in the column deck, the ten column runs
+    of the locked limits (five corners, samples 1 and 2, extracted calcomp)
+    all ran to the end: code_errors 0 and settle_clocks 26 in each (signoff
+    sim of the column bench at each corner with --samples 2, ten runs side by
+    side). 26 is the earliest count that the settle rule allows, since the
+    coarse phase brings every comparator to reversing decisions within the
+    first window; the rule's own pytest cases show it moving for a comparator
+    that walks. At fs_hot, sample 2, the operating point converged only by
+    ngspice's transient fallback (gmin and source stepping failed), as in the
+    CI run of 2d58568; the hot corners' runs need source stepping at least,
+    the others converge with gmin stepping.
+
+6.17 Where the CI time goes
+    The CI run of 1f051d8 took 7176 s, against the 45 minutes aimed at and
+    its 120-minute limit. The ten column runs take about 25 min each and the
+    80 offset runs 4 to 7 min each with every core busy; alone, an offset run
+    takes 3.2 to 4 min (67 % of its analysis time in the devices' model
+    evaluation), so eight runs side by side give about 4.5 times the
+    throughput of one. In the offset bench, calibration clocks take about 300
+    accepted time points each against 160 outside calibration: a comparator
+    tied to its own threshold regenerates for about 2.5 ns at tt, which the
+    solver follows in 20 to 30 ps steps. Every MOSFET of the kit's models
+    brings three internal body nodes (rbodymod = 1), 1851 of the 2229
+    unknowns of that bench.
+
+    The step is not a setting to trade for time. Copies of the offset run at
+    tt, sample 1 (its run folder's netlist and ngspice settings, run by hand)
+    gave these thresholds, before and after calibration, in mV:
+
+    ===========  ======  ===============  ===============  ===============
+    setting      points  tap 1            tap 4            tap 7
+    ===========  ======  ===============  ===============  ===============
+    as in CI     24950   2.195 / 1.060    -0.115 / -0.195  -1.264 / -0.459
+    reltol 1e-5  57462   2.201 / 1.051    -0.132 / -0.207  -1.183 / -0.484
+    reltol 1e-3  11066   0.927 / 2.802    -3.917 / -2.566  -2.095 / -0.306
+    xmu 0.45     24822   2.221 / 1.064    -0.097 / -0.180  -1.185 / -0.507
+    ===========  ======  ===============  ===============  ===============
+
+    At reltol 1e-4 the thresholds agree with a ten times tighter run within
+    0.09 mV, at 1e-3 they move by up to 3.8 mV, so reltol stays at 1e-4. The
+    damped rule of section 6.15 moves them by 0.09 mV at most, with the same
+    number of time points.
+
+    The sleep bench now allows steps of up to 5 ns (0.5 ns before): asleep
+    nothing in the column moves faster than its capacitors' discharge. It
+    kept 9673 time points and gave 116.91 nA at ff_hot, as the 116.9 nA of
+    the 0.5 ns limit (signoff sim, extracted calcomp). The planted ladder
+    fault reruns this bench at the end of the run.
 
 7 Layout
 --------
