@@ -514,18 +514,27 @@ named.
     of the locked limits (five corners, samples 1 and 2, extracted calcomp)
     all ran to the end: code_errors 0 and settle_clocks 26 in each (signoff
     sim of the column bench at each corner with --samples 2, ten runs side by
-    side). 26 is the earliest count that the settle rule allows, since the
-    coarse phase brings every comparator to reversing decisions within the
-    first window; the rule's own pytest cases show it moving for a comparator
-    that walks. At fs_hot, sample 2, the operating point converged only by
+    side, and again in the CI run of 80fb95f). 26 is the earliest count that the settle rule allows: every
+    comparator reversed within its first three decisions, no comparator made
+    more than five equal decisions in a row in its 64 calibration clocks
+    (comparator 4, ss_cold, sample 1), and every window of eight held three
+    reversals or more, where fewer than two would move the figure (decisions
+    of these runs' column.dat files, read with the post script's own
+    functions). At fs_hot, sample 2, the operating point converged only by
     ngspice's transient fallback (gmin and source stepping failed), as in the
-    CI run of 2d58568; the hot corners' runs need source stepping at least,
-    the others converge with gmin stepping.
+    CI runs of 2d58568 and 80fb95f; the other hot-corner runs needed source
+    stepping, the cold and tt runs converged with gmin stepping. Sign-off
+    notes the fallback; the run's codes and settling are those of the other
+    runs. Why the hot corners' operating point is hard to find (the bit
+    cells' storage nodes and the floating pump nodes are candidates) has not
+    been traced.
 
 6.17 Where the CI time goes
-    The CI run of 1f051d8 took 7176 s, against the 45 minutes aimed at and
-    its 120-minute limit. The ten column runs take about 25 min each and the
-    80 offset runs 4 to 7 min each with every core busy; alone, an offset run
+    The CI run of 1f051d8 took 7176 s, and that of 80fb95f 6285 s, against
+    the 30 minutes that the specification aims at and the 120-minute limit.
+    In the latter the ten column runs took 25 to 31 min each and the 80
+    offset runs 3.2 to 4.9 min each with every core busy, and the energy run
+    (22 min) started only once every offset run had started; alone, an offset run
     takes 3.2 to 4 min (67 % of its analysis time in the devices' model
     evaluation), so eight runs side by side give about 4.5 times the
     throughput of one. In the offset bench, calibration clocks take about 300

@@ -43,31 +43,28 @@ and control signals reach the blocks through sky130_fd_sc_hd buffers at transist
 
 Every figure below comes from the column with the calcomp's drawn layout, extracted with capacitance only, in
 every bench, the other blocks from their schematics and the RTL sequencer in the loop through ngspice's d_cosim
-and Icarus. The column and offset figures come from `bash .ci/run` on a clean clone of commit 2d58568 with an
-empty HOME (`signoff run` at the corners and seeds of the locked limits); that run was not complete when these
-figures were taken, and its column run at ss_cold, sample 2, stopped with a collapsed timestep (Design notes,
-section 6.15), so CI is not green on this design. The other figures come from `signoff sim` of one bench at a
-time on a working tree whose spice/, benches/ (except the column deck's rshunt line) and layout/ files equal
-those of 2d58568. A row that is not met is listed in signoff/pending with its reason.
+and Icarus, except where a row names another run. The figures come from `bash .ci/run` on a clean clone of
+commit 80fb95f with an empty HOME (`signoff run` at the corners and seeds of the locked limits), which ended
+SIGNOFF OPEN: every row that failed is listed in signoff/pending with its reason.
 
 | Row | Limit | Result | Corner, samples | State |
 |---|---|---|---|---|
 | Code errors over the MAC values, typical corner | 0 | 0 of 23 conversions in both samples | tt, 2 samples | met |
-| Code errors over the MAC values, every corner | 0 | 0 in every run that ended (9 of 10 runs) | all corners, 2 samples | not shown: ss_cold sample 2 stopped |
-| Clocks from wake-up to settled | at most 64 | 26 in every run that ended | all corners, 2 samples | not shown: ss_cold sample 2 stopped |
-| Settling within 32 clocks (stretch) | at most 32 | 26 in every run that ended | all corners, 2 samples | as above |
-| Residual offset after calibration, taps 1, 4, 7 | at most 5 mV | 0.38 to 2.19 (tt), 0.72 to 2.65 (ss_cold), 0.52 to 2.77 (ff_hot), 0.95 to 3.21 mV (sf_cold) in 16 samples each; 0.67 to 2.04 mV (fs_hot) in the 13 of 16 samples that had ended | all corners, 16 samples | met in every sample that ended |
-| Uncalibrated offset, same taps | printed | 2.19 to 11.89 (tt), 1.72 to 10.69 (ss_cold), 2.26 to 12.32 (ff_hot), 1.91 to 9.80 mV (sf_cold, 11 samples) | all corners, 16 samples | printed |
-| Offset drift over 20 us, trim forced to 0.25 V | at most 1 mV | 0.003 to 0.551 mV | ff_hot, 4 samples (drift bench, signoff sim) | met |
-| Energy per conversion at 25 MS/s | at most 8 pJ | 11.29 pJ (vdd 8.14, vladder 1.93, vref 0.93, clock input 0.30; sequencer's own energy not included) | tt (energy bench, signoff sim) | not met, pending |
-| Sleep current | at most 200 nA | 116.9 nA | ff_hot (sleep bench, signoff sim) | met |
-| Input noise, estimate from .noise | at most 1 mV (stretch) | 0.36 to 0.46 mV rms (comparator core's schematic, CI run of 2d58568) | all five corners | met |
-| Decision changes of one calcomp swept across its threshold (project row) | exactly 1 | 1 at each of the seven crossings (make crossings, extracted); not run at tt on this design | crossings | not run at tt |
-| Coarse pump step, mV of trim (project rows) | 13.2 to 45.6 | 18.6 to 31.5 | all five corners (steps bench, signoff sim) | met |
-| Fine pump step, mV of trim (project rows) | 3.1 to 9.2 | 3.23 to 8.55 | all five corners (steps bench, signoff sim) | met |
+| Code errors over the MAC values, every corner | 0 | 0 in all ten runs | all corners, 2 samples | met |
+| Clocks from wake-up to settled | at most 64 | 26 in all ten runs | all corners, 2 samples | met |
+| Settling within 32 clocks (stretch) | at most 32 | 26 in all ten runs | all corners, 2 samples | met |
+| Residual offset after calibration, taps 1, 4, 7 | at most 5 mV | 0.38 to 2.19 (tt), 0.72 to 2.65 (ss_cold), 0.52 to 2.78 (ff_hot), 0.95 to 3.21 (sf_cold), 0.34 to 2.04 mV (fs_hot) | all corners, 16 samples each | met |
+| Uncalibrated offset, same taps | printed | 2.19 to 11.89 (tt), 1.72 to 10.69 (ss_cold), 2.26 to 12.32 (ff_hot), 1.91 to 12.86 (sf_cold), 1.84 to 10.22 mV (fs_hot) | all corners, 16 samples each | printed |
+| Offset drift over 20 us, trim forced to 0.25 V | at most 1 mV | 0.003 to 0.551 mV | ff_hot, 4 samples | met |
+| Energy per conversion at 25 MS/s | at most 8 pJ | 11.29 pJ (vdd 8.14, vladder 1.93, vref 0.93, clock input 0.30; sequencer's own energy not included) | tt | not met, pending |
+| Sleep current | at most 200 nA | 116.9 nA | ff_hot | met |
+| Input noise, estimate from .noise | at most 1 mV (stretch) | 0.36 to 0.46 mV rms (comparator core's schematic) | all five corners | met |
+| Decision changes of one calcomp swept across its threshold (project row) | exactly 1 | 1 | tt | met |
+| Coarse pump step, mV of trim (project rows) | 13.2 to 45.6 | 18.6 to 31.5 | all five corners | met |
+| Fine pump step, mV of trim (project rows) | 3.1 to 9.2 | 3.23 (sf_cold) to 8.55 (ff_hot) | all five corners | met |
 | Trim reach at +-0.2 V of trim (printed) | printed | 28.7 to 34.9 mV | all five corners | printed |
-| Top-plate margin before the decision (project row) | at least 17.8 mV | 26.80 (tt), 17.83 (ss_cold), 17.82 (ff_hot), 22.52 (sf_cold), 25.51 mV (fs_hot) | all five corners (margin bench, signoff sim) | met, at the limit at ss_cold and ff_hot |
-| Calcomp decision time at 5 mV, extracted (calcomp configuration) | at most 2.5 ns | 2.14 ns at worst (ss_cold) | tt, ss_cold, ff_hot (signoff run of the calcomp configuration) | met |
+| Top-plate margin before the decision (project row) | at least 17.8 mV | 26.80 (tt), 17.83 (ss_cold), 17.82 (ff_hot), 22.52 (sf_cold), 25.51 mV (fs_hot) | all five corners | met, at the limit at ss_cold and ff_hot |
+| Calcomp decision time at 5 mV, extracted (calcomp configuration) | at most 2.5 ns | 2.14 ns at worst (ss_cold) | tt, ss_cold, ff_hot (calcomp configuration, same CI run) | met |
 | Model agreement, sequencer bench and reset, flow | see limits | not built | | pending |
 
 vpre takes 0.04 pJ back in the energy bench, which counts as zero. The calcomp's own energy in conversion is
@@ -78,7 +75,7 @@ sample, sample_b, ready, clk and clk_b moves in every conversion (Design notes, 
 
 The plot shows the code read at each valid strobe of the column bench at tt in both samples against the code of
 its MAC value, and each comparator's decisions over the 64 calibration clocks (both tt samples of the CI run of
-2d58568 above, extracted calcomps).
+80fb95f above, extracted calcomps).
 doc/plot_column.py makes it (`make plots`) from the column.dat files of a run.
 
 ![Layout of the calibrated comparator](doc/calcomp_layout.png)
@@ -159,7 +156,9 @@ Every bench is a plain ngspice deck under benches/, run by signoff at the corner
 (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high), ff_hot (1.98 V, 70 C, passives low), sf_cold (1.62 V,
 0 C) and fs_hot (1.62 V, 70 C). Rows with samples draw fixed-seed mismatch. Every bench runs with reltol at
 1e-4, because at the default of 1e-3 a latch deciding on a few mV is integrated coarsely enough to decide wrongly
-(Design notes, section 6.3). The benches are listed in the following table.
+(Design notes, section 6.3); a tenfold tighter reltol moved the offset bench's thresholds by less than 0.09 mV
+(section 6.17). The column deck alone damps the trapezoidal rule slightly (xmu 0.45), without which two of its
+runs stopped with a collapsed timestep (section 6.15). The benches are listed in the following table.
 
 | Bench | Circuit | Figures |
 |---|---|---|
@@ -177,7 +176,10 @@ The references reach every bench through 10 Ohm with 100 pF at the port (benches
 rule is the one of the production test: a comparator has settled at the last decision of the first window of
 eight decisions from which every later window holds at least two reversals, counted in clocks from wake rising.
 A comparator that reverses twice within its first eight calibration decisions settles at 26 clocks, the
-earliest count the rule allows.
+earliest count the rule allows. In the ten column runs of this design no comparator made more than five equal
+decisions in a row over its 64 calibration clocks and every window held three reversals or more, so each read
+26; a window with fewer than two reversals (seven equal decisions in a row, or four one way and four back) at
+any point of calibration would have moved the figure (Design notes, section 6.16).
 
 The calibrated comparator also has a configuration of its own, signoff/calcomp.toml, of kind analog: its
 layout (build/gds/calcomp.gds from layout/calcomp.py, `make layout`) passes DRC in Magic and KLayout and LVS in
@@ -202,12 +204,26 @@ in signoff/).
 
 `bash .ci/run` installs the system packages that it uses and then runs `make test`. The set-up makes a Python
 virtual environment in build/venv with numpy, scipy, pytest, matplotlib (for the datasheet plots) and gdstk (for
-the layout), builds the sequencer for Icarus and draws the calcomp (`make layout`). A column run at tt with the
-extracted calcomps takes about 24 minutes, because each of its two samples runs on one core. In the CI run of
-2d58568 the ten column runs took about 25 minutes each, eight at a time, and the 80 offset runs about 5 to 6
-minutes each with every core busy. That run had not finished when these figures were taken. From those rates
-the column and offset benches alone take about 75 minutes, so the whole CI run is estimated at well over the
-45 minutes aimed at and close to its 120-minute limit; its measured time is not known yet.
+the layout), builds the sequencer for Icarus and draws the calcomp (`make layout`). The CI run of 80fb95f
+took 6285 s (105 minutes) on 8 cores, within its 120-minute limit but three and a half times the 30 minutes
+that the specification aims at (listed in signoff/pending as ci_time). Its benches, each run on one core with
+every core busy:
+
+| Bench | Runs | Each | Minutes from the start of the run |
+|---|---|---|---|
+| column | 10 (5 corners, 2 samples) | 25 to 31 min | 1 to 54, eight runs and then two |
+| offset | 80 (5 corners, 16 samples) | 3.2 to 4.9 min | 29 to 77 |
+| energy | 1 (tt) | 22 min | 75 to 97, the last bench to end |
+| drift | 4 (ff_hot) | 9 min | |
+| sleep | 1 (ff_hot) | 7.6 min | |
+| margin | 5 | 2.7 to 3.5 min | |
+| steps | 5 | 1.9 to 2.2 min | |
+| flip | 1 (tt) | 0.8 min | |
+| noise | 5 | seconds | |
+| planted ladder fault (sleep bench again) | 1 | 7.7 min | 97 to 105, after every bench |
+
+The calcomp configuration took 15 s and the set-up and pytest about 40 s. Where the time goes, and why reltol
+stays at 1e-4, is in Design notes, section 6.17.
 
 `make crossings` runs the short benches once at the crossings of the specification's ranges that the locked
 corners leave out, outside CI (crossings/crossings.toml; results in the Crossings document).
@@ -230,7 +246,4 @@ corners leave out, outside CI (crossings/crossings.toml; results in the Crossing
 ## 8 Open items
 
 Every row and part of the specification that is not met or not built yet is listed in signoff/pending, which
-CI prints. One failure is not a figure and is not listed there: with the extracted calcomps, some column runs
-stop with a collapsed timestep on an edge of the bench clock (tt, sample 1, without rshunt; ss_cold, sample 2,
-with it), so code_errors and settle_clocks cannot be judged in those runs and CI fails (Design notes,
-section 6.15).
+CI prints.
