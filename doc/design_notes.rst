@@ -520,7 +520,11 @@ named.
     (comparator 4, ss_cold, sample 1), and every window of eight held three
     reversals or more, where fewer than two would move the figure (decisions
     of these runs' column.dat files, read with the post script's own
-    functions). At fs_hot, sample 2, the operating point converged only by
+    functions). A window with fewer than two reversals needs a walk of about
+    seven equal decisions, that is an offset of several coarse steps or a
+    trim out of reach; the figure did fail that way before the fix of design
+    review case R3-2, when comparator 7 never settled in the column at
+    sf_cold. At fs_hot, sample 2, the operating point converged only by
     ngspice's transient fallback (gmin and source stepping failed), as in the
     CI runs of 2d58568 and 80fb95f; the other hot-corner runs needed source
     stepping, the cold and tt runs converged with gmin stepping. Sign-off
