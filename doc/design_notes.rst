@@ -491,6 +491,7 @@ named.
     as run in CI              stops at 285.05 ns      stops at 860.05 ns
     minbreak = 1e-11 s        stops at 285.05 ns      stops at 860.05 ns
     xmu = 0.45                runs to 300 ns          runs to 880 ns
+    method = gear             runs to 300 ns          not run
     ========================  ======================  ======================
 
     A minimum breakpoint spacing changes nothing, so it is not two
@@ -504,7 +505,8 @@ named.
     Fix: the column deck sets xmu = 0.45, which mixes a little backward Euler
     into each trapezoidal step. Its run time stayed that of the plain rule
     (880 ns at ss_cold in 1150 s against 1123 s to the stop at 860 ns, four
-    runs sharing the machine). The other benches ran through at every corner
+    runs sharing the machine; 300 ns at tt in 230 s, against 278 s with
+    Gear, run later with fewer runs beside it). The other benches ran through at every corner
     with the plain rule and keep it, so their figures stand as measured.
     Every column run of this design at the five corners is in the signoff
     sim runs of section 6.16.
