@@ -15,9 +15,9 @@ vclk clk_src 0 pulse(0 {vdd} 4.95n 100p 100p 4.9n 10n)
 * integration carried the first through, and xmu = 0.45 carried both; a
 * minimum breakpoint spacing of 10 ps carried neither. xmu below 0.5 mixes a
 * little backward Euler into the trapezoidal rule, which damps its ringing,
-* and keeps its run time, where Gear doubles it (Design notes, section
-* 6.15). rshunt stays: 10 TOhm moves a 1 pF hold node by 2 uV in 20 us, hold
-* and bias alike.
+* and keeps its run time, where Gear took the offset bench twice as long
+* (Design notes, section 6.15). rshunt stays: 10 TOhm moves a 1 pF hold node
+* by 2 uV in 20 us, hold and bias alike.
 .option rshunt=1e13 xmu=0.45
 
 .csparam tstop={tstop}
