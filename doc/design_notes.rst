@@ -566,7 +566,11 @@ named.
     At reltol 1e-4 the thresholds agree with a ten times tighter run within
     0.09 mV, at 1e-3 they move by up to 3.8 mV, so reltol stays at 1e-4. The
     damped rule of section 6.15 moves them by 0.09 mV at most, with the same
-    number of time points.
+    number of time points. ngspice's device bypass (bypass = 1, which skips
+    the model evaluation of a device whose terminal voltages have not moved)
+    ran the same copy in 211 s against 241 s for the plain run beside it,
+    with thresholds within 0.04 mV; it is not adopted yet, because every
+    bench's figures would have to be taken again in a whole CI run.
 
     The sleep bench now allows steps of up to 5 ns (0.5 ns before): asleep
     nothing in the column moves faster than its capacitors' discharge. It
