@@ -569,7 +569,7 @@ named.
     number of time points. ngspice's device bypass (bypass = 1, which skips
     the model evaluation of a device whose terminal voltages have not moved)
     ran the same copy in 211 s against 241 s for the plain run beside it,
-    with thresholds within 0.04 mV; it is not adopted yet, because every
+    with thresholds within 0.05 mV; it is not adopted yet, because every
     bench's figures would have to be taken again in a whole CI run.
 
     The sleep bench now allows steps of up to 5 ns (0.5 ns before): asleep
