@@ -222,7 +222,9 @@ every core busy:
 | noise | 5 | seconds | |
 | planted ladder fault (sleep bench again) | 1 | 7.7 min | 97 to 105, after every bench |
 
-The calcomp configuration took 15 s and the set-up and pytest about 40 s. Where the time goes, and why reltol
+The calcomp configuration took 15 s and the set-up and pytest about 40 s. `make column`, the main job, took
+1574 s (26 minutes) on commit 80fb95f's benches, its two tt samples side by side, with one or two other
+simulations beside them for about 9 of those minutes. Where the time goes, and why reltol
 stays at 1e-4, is in Design notes, section 6.17.
 
 `make crossings` runs the short benches once at the crossings of the specification's ranges that the locked
