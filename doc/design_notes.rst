@@ -505,50 +505,48 @@ named.
     Fix: the column deck sets xmu = 0.45, which mixes a little backward Euler
     into each trapezoidal step. Its run time stayed that of the plain rule
     (880 ns at ss_cold in 1150 s against 1123 s to the stop at 860 ns, four
-    runs sharing the machine; 300 ns at tt in 230 s, against 278 s with
-    Gear, run later with fewer runs beside it). The other benches ran through at every corner
-    with the plain rule and keep it, so their figures stand as measured.
-    Every column run of this design at the five corners is in the signoff
-    sim runs of section 6.16.
+    runs sharing the machine; 300 ns at tt in 230 s, against 278 s with Gear,
+    run later with fewer runs beside it). The other benches ran through at
+    every corner with the plain rule and keep it, so their figures stand as
+    measured. Section 6.16 gives all ten column runs with the damped rule.
 
 6.16 Column runs at every corner with the damped rule
     With xmu = 0.45 and rshunt at 1e13 in the column deck, the ten column runs
     of the locked limits (five corners, samples 1 and 2, extracted calcomp)
     all ran to the end: code_errors 0 and settle_clocks 26 in each (signoff
     sim of the column bench at each corner with --samples 2, ten runs side by
-    side, and again in the CI run of 80fb95f). 26 is the earliest count that the settle rule allows: every
-    comparator reversed within its first three decisions, no comparator made
-    more than five equal decisions in a row in its 64 calibration clocks
-    (comparator 4, ss_cold, sample 1), and every window of eight held three
-    reversals or more, where fewer than two would move the figure (decisions
-    of these runs' column.dat files, read with the post script's own
-    functions). A window with fewer than two reversals needs a walk of about
-    seven equal decisions, that is an offset of several coarse steps or a
-    trim out of reach; the figure did fail that way before the fix of design
-    review case R3-2, when comparator 7 never settled in the column at
-    sf_cold. At fs_hot, sample 2, the operating point converged only by
+    side, and again in the CI run of 80fb95f). 26 is the earliest count that
+    the settle rule allows: every comparator reversed within its first three
+    decisions, no comparator made more than five equal decisions in a row in
+    its 64 calibration clocks (comparator 4, ss_cold, sample 1), and every
+    window of eight held three reversals or more, where fewer than two would
+    move the figure (decisions of these runs' column.dat files, read with the
+    post script's own functions). A window with fewer than two reversals needs
+    a walk of about seven equal decisions, that is an offset of several coarse
+    steps or a trim out of reach; the figure did fail that way before the fix
+    of design review case R3-2, when comparator 7 never settled in the column
+    at sf_cold. At fs_hot, sample 2, the operating point converged only by
     ngspice's transient fallback (gmin and source stepping failed), as in the
     CI runs of 2d58568 and 80fb95f; the other hot-corner runs needed source
     stepping, the cold and tt runs converged with gmin stepping. Sign-off
     notes the fallback; the run's codes and settling are those of the other
-    runs. Why the hot corners' operating point is hard to find (the bit
-    cells' storage nodes and the floating pump nodes are candidates) has not
-    been traced.
+    runs. Why the hot corners' operating point is hard to find (the bit cells'
+    storage nodes and the floating pump nodes are candidates) has not been
+    traced.
 
 6.17 Where the CI time goes
-    The CI run of 1f051d8 took 7176 s, and that of 80fb95f 6285 s, against
-    the 30 minutes that the specification aims at and the 120-minute limit.
-    In the latter the ten column runs took 25 to 31 min each and the 80
-    offset runs 3.2 to 4.9 min each with every core busy, and the energy run
-    (22 min) started only once every offset run had started; alone, an offset run
-    takes 3.2 to 4 min (67 % of its analysis time in the devices' model
-    evaluation), so eight runs side by side give about 4.5 times the
-    throughput of one. In the offset bench, calibration clocks take about 300
-    accepted time points each against 160 outside calibration: a comparator
-    tied to its own threshold regenerates for about 2.5 ns at tt, which the
-    solver follows in 20 to 30 ps steps. Every MOSFET of the kit's models
-    brings three internal body nodes (rbodymod = 1), 1851 of the 2229
-    unknowns of that bench.
+    The CI run of 1f051d8 took 7176 s, and that of 80fb95f 6285 s, against the
+    30 minutes that the specification aims at and the 120-minute limit. In the
+    latter the ten column runs took 25 to 31 min each and the 80 offset runs
+    3.2 to 4.9 min each with every core busy, and the energy run (22 min)
+    started only once every offset run had started; alone, an offset run takes
+    3.2 to 4 min (67 % of its analysis time in the devices' model evaluation),
+    so eight runs side by side give about 4.5 times the throughput of one. In
+    the offset bench, calibration clocks take about 300 accepted time points
+    each against 160 outside calibration: a comparator tied to its own
+    threshold regenerates for about 2.5 ns at tt, which the solver follows in
+    20 to 30 ps steps. Every MOSFET of the kit's models brings three internal
+    body nodes (rbodymod = 1), 1851 of the 2229 unknowns of that bench.
 
     The step is not a setting to trade for time. Copies of the offset run at
     tt, sample 1 (its run folder's netlist and ngspice settings, run by hand)
