@@ -530,9 +530,14 @@ named.
     CI runs of 2d58568 and 80fb95f; the other hot-corner runs needed source
     stepping, the cold and tt runs converged with gmin stepping. Sign-off
     notes the fallback; the run's codes and settling are those of the other
-    runs. Why the hot corners' operating point is hard to find (the bit cells'
-    storage nodes and the floating pump nodes are candidates) has not been
-    traced.
+    runs. The operating point alone of that run's deck (run by hand with its
+    ngspice settings) converged by true gmin stepping with the DC iteration
+    limit raised from 100 to 1000, by spice3's fixed gmin ladder (gminsteps =
+    100, 8 s) and by source stepping with gmin at 1e-10, while rshunt at 1e9
+    left it on the transient fallback. So no node floats: the hot corners'
+    operating point needs more Newton iterations than the default limit
+    gives. No setting is adopted yet, because a changed operating point
+    changes every column run and needs a whole CI run to show.
 
 6.17 Where the CI time goes
     The CI run of 1f051d8 took 7176 s, and that of 80fb95f 6285 s, against the
