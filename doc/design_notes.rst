@@ -534,10 +534,11 @@ named.
     ngspice settings) converged by true gmin stepping with the DC iteration
     limit raised from 100 to 1000, by spice3's fixed gmin ladder (gminsteps =
     100, 8 s) and by source stepping with gmin at 1e-10, while rshunt at 1e9
-    left it on the transient fallback. So no node floats: the hot corners'
-    operating point needs more Newton iterations than the default limit
-    gives. No setting is adopted yet, because a changed operating point
-    changes every column run and needs a whole CI run to show.
+    left it on the transient fallback. That points at an operating point
+    that needs more Newton iterations than the default limit gives, rather
+    than at a floating node; only this run was tried. No setting is adopted
+    yet, because a changed operating point changes every column run and
+    needs a whole CI run to show.
 
 6.17 Where the CI time goes
     The CI run of 1f051d8 took 7176 s, and that of 80fb95f 6285 s, against the
