@@ -496,9 +496,9 @@ named.
 
     A minimum breakpoint spacing changes nothing, so it is not two
     breakpoints too close together. Gear and a damped trapezoidal rule both
-    pass, so it is the trapezoidal rule's undamped ringing of a capacitor
-    current at the edge, which leaves Newton no consistent solution however
-    small the step. (An earlier hand run that seemed to show minbreak passing
+    pass, which points at the trapezoidal rule's undamped ringing of a
+    capacitor current at the edge, leaving Newton no consistent solution
+    however small the step; no node was traced to show it. (An earlier hand run that seemed to show minbreak passing
     had been run without the sign-off's compatibility mode, so it was
     another simulation; it is withdrawn.)
 
