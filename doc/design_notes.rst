@@ -497,6 +497,30 @@ named.
     high level and edge without floating, such as a small inverter from a
     lower rail, has not been tried (signoff/pending, offset_drift).
 
+4.25 A keeper on kick_clk after the decision
+    A weak pfet (w 0.42, l 0.5 um) from vdd to kick_clk, gated by ready_b,
+    pulls kick_clk to vdd once the latch has decided, so that it no longer
+    floats while clk is high and the decision itself still sees only the
+    pass device. Run on the calcomp's schematic (signoff sim --schematic,
+    2026-12-28), against the same benches without it:
+
+    - drift, ff_hot, samples 1 to 3: 0.385, 0.007 and 0.061 mV, where sample
+      3 had read 0.846 mV on the schematic without the keeper (section
+      4.24); hold droop 0.037 to 0.041 mV.
+    - offset, sf_cold, 16 samples: residual 3.36 to 7.63 mV, 9 samples past
+      5 mV, against 1.61 to 8.94 mV, also 9 past, without the keeper. In both
+      the residual at tap 7 is negative in every sample (-2.4 to -7.6 mV with
+      the keeper, -1.6 to -8.9 mV without) and at tap 4 mostly negative, so
+      at sf_cold the schematic leaves a kick difference that grows with the
+      tap whatever holds kick_clk high; the extracted calcomp read at most
+      5.43 mV there (CI run of 5a074d8).
+
+    The keeper mends the drift of sample 3 on the schematic and does not
+    worsen the residual, but it is not drawn: the calcomp's layout, its
+    extraction and the rows at every corner were not run with it, so it is
+    not in the circuit. The residual's systematic part at tap 7 under slow
+    nfets is the larger fault and is not mended by it.
+
 5 Sequencer
 -----------
 
