@@ -31,9 +31,8 @@ away from zero at tap 1 and +0.2 V of trim read 2.40 mV against 3.1 mV at ss_col
 pJ against 8 pJ, and the fine pump step referred to the input is not met. Only a last line of SIGNOFF PASS is
 signed off.
 
-The whole CI run took 118 minutes on this 8-core machine, within CI's limit of 120 minutes but past the 90 asked
-of it (section 3, signoff/pending ci_time). The steps bench has since been set to the faster solver setting of
-the other transient benches, which shortens the planted faults' part of a run; a whole run with it was not made.
+The whole CI run took 96 minutes on this 8-core machine, within CI's limit of 120 minutes but past the 90 asked
+of it (section 3, signoff/pending ci_time).
 signoff/pending lists every row and part that is not met, not run or not built, and CI prints it.
 
 ## 2 Verification
@@ -120,38 +119,36 @@ over mismatch draws and input patterns at every corner, outside CI (Code error r
 the sequencer's flow alone, and `make crossings` runs the short benches once at the crossings of the
 specification's ranges that the locked corners leave out (Crossings document).
 
-The whole CI run of commit 5a074d8 (`bash .ci/run` on a clean clone with an empty HOME, 8 cores, from 06:06 UTC)
-took 118 minutes (7083 s), within CI's limit of 120 minutes but past the 90 asked of it, and ended green: SIGNOFF
+The whole CI run of commit 0957db1 (`bash .ci/run` on a clean clone with an empty HOME, 8 cores, from 14:57 UTC)
+took 96 minutes (5775 s), within CI's limit of 120 minutes but past the 90 asked of it, and ended green: SIGNOFF
 PASS for the calcomp and SIGNOFF OPEN for the column, every failed row being listed in signoff/pending. Its
 benches, each run on one core with every core busy, are given in the following table, in minutes from the start
-of the column's configuration, which began 1.3 minutes in (set-up, pytest, layout, synthesis and the calcomp
-configuration's 27 s).
+of the column's configuration, which began about a minute in (set-up, pytest, layout, synthesis and the calcomp
+configuration's 20 s).
 
 | Bench | Runs | Each | Minutes from the start | Run minutes |
 |---|---|---|---|---|
-| column | 10 (5 corners, 2 samples) | 16.3 to 20.5 min | 0 to 34, eight runs and then two | 185 |
-| energy | 1 (tt) | 31.6 min, the column deck and then the gate-level deck | 18 to 50 | 32 |
-| drift | 4 (ff_hot, tap 7) | 12.3 to 12.5 min | 19 to 33 | 50 |
-| sleep | 2 (ff_hot, 1.62 and 1.98 V) | 9.7 to 13.7 min | 21 to 44 | 23 |
-| model | 8 (tt) | 11.2 to 15.3 min (frozen stage 1.2 to 2.8, block runs 3.0 to 4.4, calibration transient 6.7 to 8.1 min) | 31 to 58 | 104 |
-| sequencer | 1 | seconds | 44 | 0 |
-| flow | 1 | 2.4 min | 44 to 46 | 2 |
-| offset | 80 (5 corners, 16 samples) | 2.3 to 5.3 min | 44 to 91 | 324 |
-| noise | 5 | seconds | 88 | 0 |
-| flip | 1, two sweeps | 2.3 min | 88 to 91 | 2 |
-| steps | 5, at reltol 1e-4 then | 4.4 to 5.5 min | 89 to 96 | 25 |
-| margin | 5 | 5.1 to 6.0 min | 91 to 100 | 28 |
-| planted faults | 3 (steps at 5 corners on two cores, one after another; sleep at 2 supplies; sequencer bench), all caught | steps 3.7 to 7 min, sleep up to 11.5 min, the sequencer bench seconds | 100 to 117 | about 40 |
+| column | 10 (5 corners, 2 samples) | 16.8 to 20.9 min | 0 to 35, eight runs and then two | 185 |
+| energy | 1 (tt) | 29.7 min, the column deck and then the gate-level deck | 18 to 48 | 30 |
+| drift | 4 (ff_hot, tap 7) | 11.6 to 13.4 min | 18 to 33 | 50 |
+| sleep | 2 (ff_hot, 1.62 and 1.98 V) | 10.1 to 12.8 min | 21 to 43 | 23 |
+| model | 8 (tt) | 9.1 to 11.1 min | 31 to 52 | 81 |
+| sequencer | 1 | seconds | 43 | 0 |
+| flow | 1 | 2.0 min | 43 to 45 | 2 |
+| offset | 80 (5 corners, 16 samples) | 2.2 to 3.9 min | 43 to 77 | 236 |
+| noise | 5 | seconds | 75 | 0 |
+| flip | 1, two sweeps | 1.9 min | 75 to 77 | 2 |
+| steps | 5 | 1.8 to 2.3 min | 75 to 78 | 10 |
+| margin | 5 | 5.1 to 5.8 min | 77 to 83 | 27 |
+| planted faults | 3 (steps at 5 corners; sleep at 2 supplies; sequencer bench), all caught | steps 2.3 to 2.9 min, sleep 10.8 and 12.2 min, the sequencer bench seconds | 83 to 95 | about 37 |
 
-The spec runs took 775 run minutes on eight cores, 100 minutes of wall time, and the planted faults 16.8 minutes,
-most of it the five steps runs of fine_plate_doubled. The steps bench now runs at reltol 1e-3 with a 0.1 ns step
-limit, at which copies of that run's five steps folders took 2.4 to 3.6 min with the same rows met and missed
-(Design notes, section 6.35); a whole run with it was not made. A run's cost is its number of time points, set by
+The spec runs took 645 run minutes on eight cores, 83 minutes of wall time, and the planted faults 12.3 minutes,
+most of it the two sleep runs of ladder_enable_tied_on. A run's cost is its number of time points, set by
 three to seven comparators regenerating at their thresholds and running their pump sequences in every
-calibration clock, times each extracted calcomp's 195 transistors, and with every core busy the offset runs took
-about twice as long as with four or five on the machine (sections 6.29 and 6.35). `make column`, the main job,
-took 44 minutes on an earlier machine with nothing else running (both tt samples side by side, commit 9a1aed7,
-before the faster settings); its two tt runs took about 19 minutes each in this CI run.
+calibration clock, times each extracted calcomp's 195 transistors (sections 6.29 and 6.35). The ten column runs
+and 80 offset runs that the locked corners and samples fix took 421 of the 645 run minutes. `make column`, the
+main job, took 44 minutes on an earlier machine with nothing else running (both tt samples side by side, commit
+9a1aed7, before the faster settings); its two tt runs took about 19 minutes each in this CI run.
 
 ## 4 Files
 
