@@ -515,8 +515,9 @@ named.
       tap whatever holds kick_clk high; the extracted calcomp read at most
       5.43 mV there (CI run of 5a074d8).
 
-    The keeper mends the drift of sample 3 on the schematic and does not
-    worsen the residual, but it is not drawn: the calcomp's layout, its
+    The keeper mends the drift of sample 3 on the schematic and did not
+    raise the worst residual, though single samples moved either way; it
+    is not drawn: the calcomp's layout, its
     extraction and the rows at every corner were not run with it, so it is
     not in the circuit. The residual's systematic part at tap 7 under slow
     nfets is the larger fault and is not mended by it.
