@@ -517,10 +517,10 @@ named.
 
     The keeper mends the drift of sample 3 on the schematic and did not
     raise the worst residual, though single samples moved either way; it
-    is not drawn: the calcomp's layout, its
-    extraction and the rows at every corner were not run with it, so it is
-    not in the circuit. The residual's systematic part at tap 7 under slow
-    nfets is the larger fault and is not mended by it.
+    is not drawn: the calcomp's layout, its extraction and the rows at
+    every corner were not run with it, so it is not in the circuit. The
+    residual's systematic part at tap 7 under slow nfets is the larger
+    fault and is not mended by it.
 
 5 Sequencer
 -----------
@@ -1244,7 +1244,9 @@ named.
     of trim or less, the trim reach by 0.51 mV or less and the fine step at
     the input by 0.08 mV or less, with the same rows met and missed and the
     same two corners without a fine step at the input, so the steps bench
-    now sets them too. The margin, drift, sleep and noise benches keep the
+    now sets them too; the CI run of 0957db1 with it took 96 min (5775 s),
+    83 in spec runs and 12.3 in planted faults, whose five steps runs took
+    2.3 to 2.9 min each. The margin, drift, sleep and noise benches keep the
     configuration's 1e-4 at 0.5 ns: the margin and drift figures sit within
     0.02 mV of their bounds, and sleep's depends on what ran before it.
     A 0.2 ns step limit at reltol 1e-3 changed the flip bench's decision
