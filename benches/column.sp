@@ -21,12 +21,19 @@ vclk clk_src 0 pulse(0 {vdd} 4.95n 100p 100p 4.9n 10n)
 * limit in place of the configuration's 1e-4 at 0.5 ns: at tt, sample 1, the
 * codes and settling stayed the same, the trims moved by 0.6 mV or less, and
 * the run took 18.5 min against 27.5 to 35.2 (Design notes, section 6.35).
+* The sequencer's XSPICE devices make ngspice take trtol from xtrtol, which
+* the control block sets to 14, twice the configuration's 7: at the 0.1 ns
+* step limit the truncation test rejected about 2,100 points a run and redid
+* them, at 14 about 400, and the run took 13 % fewer iterations with the same
+* codes and settling and trims within 0.9 mV, about one fine step (tt,
+* samples 1 and 2; Design notes, section 6.36).
 .option rshunt=1e13 xmu=0.45 klu reltol=1e-3
 
 .csparam tstop={tstop}
 
 .control
 set num_threads=1
+set xtrtol=14
 set wr_singlescale
 set wr_vecnames
 save clk wake valid code0 code1 code2 xcol.cclk dec1 dec2 dec3 dec4 dec5 dec6 dec7

@@ -8,9 +8,9 @@ Wesmar flip bench: decision changes of one calcomp swept across its threshold
 * integrated coarsely enough that it flips back and forth many times, so this
 * bench guards the two simulator settings that the other benches use: the
 * configuration's reltol of 1e-4 at a 0.5 ns step limit (margin, drift,
-* sleep and noise), and reltol 1e-3 at a 0.1 ns step limit (column, energy,
-* offset, steps and the model's transients). It sweeps once with each and
-* prints the count of the sweep furthest from one change.
+* sleep and noise), and reltol 1e-3 with trtol 14 at a 0.1 ns step limit
+* (column, energy, offset, steps and the model's transients). It sweeps once
+* with each and prints the count of the sweep furthest from one change.
 
 * ============================================================================
 * Schedule
@@ -120,7 +120,7 @@ foreach setting 1 2
   if $setting = 1
     tran 0.5n 1405n
   else
-    option reltol=1e-3
+    option reltol=1e-3 trtol=14
     tran 0.5n 1405n 0 0.1n
   end
 

@@ -169,8 +169,9 @@ btrim7    trim7 0 v = v(xcomp7.hold) - v(xcomp7.bias)
 * the configuration's 1e-4 at 0.5 ns (Design notes, section 6.35). The deck
 * stays on ngspice's default Sparse solver: on KLU, with rshunt and the
 * damped trapezoidal rule or without, its transient stopped with the
-* timestep collapsed in its first clocks.
-.option reltol=1e-3
+* timestep collapsed in its first clocks. trtol is 14, as in the offset deck
+* (section 6.36).
+.option reltol=1e-3 trtol=14
 
 .control
 set num_threads=1

@@ -58,8 +58,12 @@ Wesmar offset bench: thresholds at taps 1, 4 and 7 before and after calibration
 * KCL in 4 of the 80 runs of a CI run (vpre near 0.577 V, inverters' outputs
 * at 0.5 V with their inputs high), and at 1e-11 in none. Every junction's
 * 10 pS moves a 1 pF node by under 10 uV in the run (Design notes, section
-* 6.35).
-.option reltol=1e-3 xmu=0.45 klu rshunt=1e13 gmin=1e-11
+* 6.35). trtol is 14, twice ngspice's default: at the 0.1 ns step limit
+* the limit sets the step, and the truncation test at 7 rejected about 1,000
+* points a run and redid them; at 14 it rejected 13, the run took 11 % fewer
+* iterations, and every threshold before and after calibration moved by
+* 0.025 mV or less (tt, samples 1 and 2; Design notes, section 6.36).
+.option reltol=1e-3 trtol=14 xmu=0.45 klu rshunt=1e13 gmin=1e-11
 .csparam vpre_level = {vpre}
 
 * ============================================================================

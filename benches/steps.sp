@@ -54,8 +54,10 @@ Wesmar pump step bench: coarse and fine steps at both ends of the trim range
 * thirds of the time (Design notes, section 6.31). reltol 1e-3 with a 0.1 ns
 * step limit, as in the offset deck: at the five corners every step moved by
 * 0.13 mV of trim or less and the trim reach by 0.51 mV or less, in about
-* three quarters of the time (Design notes, section 6.35).
-.option klu reltol=1e-3
+* three quarters of the time (Design notes, section 6.35). trtol is 14, as in
+* the offset deck, so that the truncation test no longer rejects points that
+* the step limit already keeps short (section 6.36).
+.option klu reltol=1e-3 trtol=14
 
 * ============================================================================
 * Supplies and references

@@ -1291,6 +1291,66 @@ named.
     current, so what ran before sleep still shows 3 us after it, and the
     bench keeps its sequence and its time.
 
+6.36 Run time: truncation tolerance at the 0.1 ns step limit
+    The CI run of 0957db1 took 96 min here and did not finish within CI's
+    120 min on the machine that judges it, so a whole run needed a margin
+    that the decks' settings of section 6.35 did not give. ngspice's
+    statistics (rusage, signoff sim at tt, samples 1 and 2, other runs on
+    the machine) showed the decks at reltol 1e-3 and a 0.1 ns step limit
+    still rejecting points: an offset run took 57,670 iterations over
+    14,799 time points, 1,004 of them rejected by the truncation test, and
+    a column run 105,655 iterations over 25,851 points, 2,092 rejected. At
+    that step limit the limit sets the step, and a rejected point is
+    redone at a shorter step that the limit did not ask for.
+
+    =====================================  ===========  ========  ==========
+    Offset deck, tt, sample 1              Iterations   Points    Rejected
+    =====================================  ===========  ========  ==========
+    reltol 1e-3, trtol 7 (as before)       57,670       14,799    1,004
+    reltol 1e-3, trtol 14                  51,038       12,944    13
+    reltol 2e-3, trtol 7                   50,126       12,944    13
+    reltol 5e-3, trtol 7                   48,255       12,780    0
+    =====================================  ===========  ========  ==========
+
+    With trtol at 14 every threshold before and after calibration, at taps
+    1, 4 and 7 of both samples, stayed within 0.025 mV of its value at 7.
+    reltol 2e-3 moved one threshold after calibration by 0.37 mV (tap 1,
+    sample 2), and 5e-3 moved several by up to 2 mV, so the Newton
+    tolerance stays at 1e-3 and only the truncation tolerance is doubled.
+    Lowering trtol instead, with a longer step limit, gave more points, not
+    fewer: trtol 1 at 0.5 ns took 25,373 points with 6,115 rejected, and
+    trtol 3 at 0.2 ns 17,696 with 3,497 (copies of the offset deck run
+    without the sign-off's start-up file, which changes the time per
+    iteration but not the trend).
+
+    The column deck holds the sequencer's XSPICE devices, with which ngspice
+    takes trtol from xtrtol, so the deck sets xtrtol to 14 in its control
+    block. Both column runs then took 91,969 and 92,537 iterations and 392
+    to 409 rejected points, with no code error, every comparator settled at
+    26 clocks, and trims within 0.9 mV of those at 7, about one fine step of
+    the dither that calibration ends in. reltol 2e-3 there gave the same
+    count and moved one trim by 1.0 mV. The steps bench at trtol 14 (tt and
+    ss_cold) moved every step by 0.15 mV of trim or less and the trim reach
+    and the fine step at the input by 0.05 mV or less, with the same rows
+    met and missed (fine step 2.42 mV at ss_cold). The model bench at tt
+    (samples 1 and 2) gave agreements of 0.65 and 0.54 mV, against 0.59 and
+    0.75 mV in the CI run of 0957db1. The flip bench at reltol 1e-3, trtol
+    14 and 0.1 ns changed its decision once, at clock 90 and 2.841 mV, and
+    the energy bench's column deck with xtrtol at 14 gave 12.13 pJ per
+    conversion against 12.09 pJ (tt, signoff sim). The
+    column, energy, offset, steps and the model's block and calibration
+    decks therefore set trtol (or xtrtol) to 14, and the flip bench's second
+    sweep uses it.
+
+    Two other decks were tried and kept as they were. The sleep bench with
+    xtrtol at 14 took 17 % fewer iterations, but read 80.7 nA at 1.98 V
+    against 89.7 nA (89.99 against 90.15 nA at 1.62 V), and at reltol 1e-3
+    it read 106.3 nA at 1.98 V: its figure follows numerical differences in
+    what ran before sleep (section 6.35), so its settings stay. The
+    gate-level sequencer deck, whose step no limit sets, moved its vdd
+    energy by -10 % and its clock energy by +49 % at trtol 14, so it stays
+    at 7.
+
 7 Layout
 --------
 
