@@ -44,7 +44,10 @@ at 1e-4 with the benches' 0.5 ns step limit, because at the default reltol of 1e
 on a few mV is integrated coarsely enough to decide wrongly (Design notes, sections 6.3 and 6.17). The column,
 energy, offset, steps and model block and calibration decks set reltol 1e-3 with a 0.1 ns step limit instead, which
 took half the iterations, with the same codes, and thresholds after calibration that mostly stayed within
-0.05 mV and otherwise ended a dither step or a few away (section 6.35); the flip bench sweeps once at each
+0.05 mV and otherwise ended a dither step or a few away (section 6.35). The same decks set ngspice's truncation
+tolerance to 14 (trtol, or xtrtol in the decks with the sequencer's XSPICE devices), because at that step limit
+the truncation test only redid points that the limit already keeps short: 11 to 13 % fewer iterations, offset
+thresholds within 0.025 mV and column trims within 0.9 mV (section 6.36). The flip bench sweeps once at each
 setting. The column's decks (column, energy, thresholds, sleep and margin), the steps bench and the offset deck
 select the KLU solver, which ran them a quarter to a half faster than Sparse (sections 6.31 and 6.35). The column,
 thresholds and offset decks add rshunt at 1e13 and damp the trapezoidal rule slightly (xmu 0.45), without which
