@@ -233,13 +233,20 @@ margin benches, whose figures bypass moved (Design notes, sections 6.26 and
 
    * - Run
      - What it is
-   * - CI, 5a074d8
-     - `bash .ci/run` on a clean clone of commit 5a074d8 with an empty HOME
+   * - CI, ee8f12a
+     - `bash .ci/run` on a clean clone of commit ee8f12a with an empty HOME
        (`signoff run` on each configuration at the corners and seeds of the
        locked limits), whole (README, section 3), on this revision's
-       circuits, with the column, energy, offset and model transients at
-       reltol 1e-3 and a 0.1 ns step limit and the steps bench still at
-       1e-4 and 0.5 ns (Design notes, section 6.35). It ended SIGNOFF OPEN.
+       circuits and settings: the column, energy, offset, steps and model
+       transients at reltol 1e-3 with trtol 14 and a 0.1 ns step limit
+       (Design notes, sections 6.35 and 6.36). It ended SIGNOFF OPEN.
+   * - CI, 0957db1
+     - the CI run of commit 0957db1, on this revision's circuits, with
+       those transients at trtol 7
+   * - CI, 5a074d8
+     - the CI run of commit 5a074d8, on this revision's circuits, with
+       those transients at trtol 7 and the steps bench at reltol 1e-4 and
+       0.5 ns
    * - CI, f063be5
      - `bash .ci/run` on a clean clone of commit f063be5 with an empty HOME
        (`signoff run` on each configuration at the corners and seeds of the
@@ -283,97 +290,97 @@ of the specification are given in the following table.
      - 0
      - 0 in both samples (23 conversions each)
      - tt, 2 samples
-     - extracted, CI 5a074d8
+     - extracted, CI ee8f12a
      - met
    * - Code errors over the 17 MAC values after calibration, every corner
      - 0
      - 0 in all ten runs (23 conversions each)
      - 5 corners, 2 samples each
-     - extracted, CI 5a074d8
+     - extracted, CI ee8f12a
      - met
    * - Clocks from wake-up until all seven comparators have settled
      - at most 64
-     - 26 in all ten runs
+     - 26 in nine runs, 43 at ff_hot, sample 2
      - 5 corners, 2 samples each
-     - extracted, CI 5a074d8
+     - extracted, CI ee8f12a
      - met
    * - Settling within 32 clocks (stretch)
      - at most 32
-     - 26 in the ten CI runs; other mismatch samples at ss_cold settle later than 32 clocks (one draw in 2000 at 77 clocks in the threshold model)
+     - 26 in nine CI runs and 43 at ff_hot, sample 2, which settled at 26 with trtol 7 (CI 0957db1); in the threshold model one draw in 2000 at ss_cold settled at 77 clocks (signoff/pending, settle_stretch)
      - 5 corners, 2 samples each; model over 2000 draws
-     - extracted, CI 5a074d8; error rate
-     - met in the CI samples, not met for every sample
+     - extracted, CI ee8f12a; error rate
+     - not met
    * - Energy per conversion at 25 MS/s, reference currents included
      - at most 8 pJ
-     - 14.60 pJ: column 12.09 pJ, sequencer at gate level 2.51 pJ
+     - 14.67 pJ: column 12.17 pJ, sequencer at gate level 2.51 pJ
      - tt
-     - column extracted and sequencer at gate level, CI 5a074d8
+     - column extracted and sequencer at gate level, CI ee8f12a
      - not met
    * - Offset drift over 20 us after calibration, input-referred, trim forced to 0.25 V
      - at most 1 mV
      - 0.028, 0.132, 0.259 and 1.021 mV at tap 7, the last with 0.038 mV of hold droop: the kick fingers' pass device lets the threshold follow its history (Design notes, section 4.24)
      - ff_hot, 4 samples (tap 7)
-     - extracted, CI 5a074d8
+     - extracted, CI ee8f12a
      - not met
    * - Sleep current, ladder off and weights held
      - at most 200 nA
      - 90.1 nA at 1.62 V, 89.7 nA at 1.98 V
      - ff_hot, vdd 1.62 and 1.98 V
-     - extracted, CI 5a074d8
+     - extracted, CI ee8f12a
      - met
    * - Post-calibration thresholds at taps 1, 4 and 7, model against transistors on the same seeds
      - at most 3 mV
-     - 0.50 to 1.47 mV
+     - 0.45 to 1.92 mV
      - tt, 8 samples
-     - model against extracted, CI 5a074d8
+     - model against extracted, CI ee8f12a
      - met
    * - Failed checks of the self-checking sequencer bench
      - 0
      - 0
      - one run
-     - RTL in Icarus, CI 5a074d8
+     - RTL in Icarus, CI ee8f12a
      - met
    * - Outputs unknown after reset in Icarus
      - 0
      - 0
      - one run
-     - RTL in Icarus, CI 5a074d8
+     - RTL in Icarus, CI ee8f12a
      - met
    * - Worst setup slack after routing, slow corner (ss, 100 C, 1.60 V), 5 % derate
      - at least 0
      - 0.795 ns
      - one run
-     - routed netlist, flow bench, CI 5a074d8
+     - routed netlist, flow bench, CI ee8f12a
      - met
    * - Worst hold slack after routing, fast corner (ff, -40 C, 1.95 V), 5 % derate
      - at least 0
      - 0.128 ns
      - one run
-     - routed netlist, flow bench, CI 5a074d8
+     - routed netlist, flow bench, CI ee8f12a
      - met
    * - Routing, DRC, antenna, slew and capacitance violations after the flow
      - 0
      - 0 (257 cells, 60 flops, 8 of them clocked while converting)
      - one run
-     - routed netlist, flow bench, CI 5a074d8
+     - routed netlist, flow bench, CI ee8f12a
      - met
    * - Largest residual offset after calibration at taps 1, 4 and 7
      - at most 5 mV
-     - 0.86 to 2.97 (tt), 0.51 to 3.17 (ss_cold), 1.73 to 4.34 (ff_hot), 0.66 to 5.43 (sf_cold, tap 7 of sample 13), 1.83 to 4.04 mV (fs_hot), each positive input driven as the column drives the top plate; ss_cold sample 5 and ff_hot sample 6 gave no figure, their searches at tap 7 crossing by 1.22 and 1.12 mV (signoff/pending, offset_residual)
+     - 0.43 to 3.22 (tt), 0.50 to 3.35 (ss_cold), 1.80 to 4.36 (ff_hot, tap 7 of sample 2), 0.98 to 3.62 (sf_cold), 1.83 to 3.64 mV (fs_hot), each positive input driven as the column drives the top plate; with trtol 7 the same circuits read up to 5.43 mV (sf_cold, tap 7 of sample 13) and gave no figure in two runs (CI 0957db1), so the end point of the dither follows numerical differences (signoff/pending, residual_margin)
      - 5 corners, 16 samples each
-     - extracted, CI 5a074d8
-     - not met
+     - extracted, CI ee8f12a
+     - met, without a shown margin
    * - Largest uncalibrated offset at the same taps (printed beside the residual)
      - printed
-     - 2.50 to 15.38 (tt), 3.04 to 12.20 (ss_cold), 1.99 to 17.52 (ff_hot), 4.97 to 15.74 (sf_cold), 2.18 to 13.93 mV (fs_hot)
-     - 5 corners, 16 samples each (78 runs with a figure)
-     - extracted, CI 5a074d8
+     - 2.49 to 15.34 (tt), 3.05 to 12.22 (ss_cold), 2.05 to 14.97 (ff_hot), 4.97 to 15.73 (sf_cold), 2.18 to 13.96 mV (fs_hot)
+     - 5 corners, 16 samples each
+     - extracted, CI ee8f12a
      - printed
    * - Input-referred noise, rms, estimated from .noise (stretch)
      - at most 1 mV
      - 0.363 (ss_cold) to 0.469 mV (ff_hot), 0.410 mV at tt
      - 5 corners
-     - comparator core schematic, an estimate, CI 5a074d8
+     - comparator core schematic, an estimate, CI ee8f12a
      - met
 
 The project's own rows hold the parts of the design that the specification's
@@ -391,45 +398,45 @@ rows rest on. They are given in the following table.
      - State
    * - Decision changes of one calcomp swept across its threshold (a simulator setting)
      - exactly 1
-     - 1 at reltol 1e-4 and 0.5 ns, 1 at reltol 1e-3 and 0.1 ns
+     - 1 at reltol 1e-4 and 0.5 ns, 1 at reltol 1e-3, trtol 14 and 0.1 ns
      - tt
-     - extracted, CI 5a074d8
+     - extracted, CI ee8f12a
      - met
    * - Smallest and largest coarse pump step over +-0.2 V of trim, mV of trim
      - 13.2 to 45.6
-     - 18.20 (ss_cold) to 31.44 mV (tt)
+     - 18.22 (ss_cold) to 31.43 mV (tt)
      - 5 corners
-     - extracted, CI 5a074d8
+     - extracted, CI ee8f12a
      - met
    * - Smallest and largest fine pump step over +-0.2 V of trim, mV of trim
      - 3.1 to 9.2
-     - 2.40 (ss_cold, the fine step away from zero at tap 1 and +0.2 V of trim), 3.22 (sf_cold) to 8.57 mV (ff_hot) elsewhere
+     - 2.42 (ss_cold, the fine step away from zero at tap 1 and +0.2 V of trim), 3.22 (sf_cold) to 8.58 mV (ff_hot) elsewhere
      - 5 corners
-     - extracted, CI 5a074d8
+     - extracted, CI ee8f12a
      - not met at ss_cold
    * - Largest fine pump step referred to the input, over +-0.2 V of trim
      - at most 2 mV
-     - 7.69 (tt), 5.76 (ff_hot), 7.67 mV (fs_hot); no figure at ss_cold and sf_cold, where a threshold did not follow the last step
+     - 7.66 (tt), 5.69 (ff_hot), 7.64 mV (fs_hot); no figure at ss_cold and sf_cold, where a threshold did not follow the last step
      - 5 corners
-     - extracted, CI 5a074d8
+     - extracted, CI ee8f12a
      - not met
    * - Smallest threshold shift at +-0.2 V of trim (trim reach)
      - at least 25.8 mV
-     - 28.27 (tt), 28.47 (ss_cold), 28.05 (ff_hot), 30.00 (sf_cold), 30.19 mV (fs_hot), less than twice the largest uncalibrated offset (signoff/pending, trim_reach_twice); the steps rows were taken at reltol 1e-4, and copies at the bench's present 1e-3 and 0.1 ns moved every step by 0.13 mV of trim or less and the reach by 0.51 mV or less (Design notes, section 6.35)
+     - 28.58 (tt), 28.97 (ss_cold), 28.42 (ff_hot), 30.50 (sf_cold), 30.27 mV (fs_hot), less than twice the largest uncalibrated offset (signoff/pending, trim_reach_twice)
      - 5 corners
-     - extracted, CI 5a074d8
+     - extracted, CI ee8f12a
      - met
    * - Smallest distance of a MAC level from its tap before the decision
      - at least 17.8 mV
      - 26.83 (tt), 17.84 (ss_cold), 17.82 (ff_hot), 24.57 (sf_cold), 27.01 mV (fs_hot); 17.796 mV at ff_hot in CI e528ef3 with device bypass
      - 5 corners
-     - extracted, CI 5a074d8
+     - extracted, CI ee8f12a
      - met
    * - Decision time of the drawn calcomp at 5 mV overdrive (calcomp configuration)
      - at most 2.5 ns
      - 1.43 (tt), 2.16 (ss_cold), 1.16 ns (ff_hot)
      - tt, ss_cold, ff_hot
-     - extracted calcomp, CI 5a074d8
+     - extracted calcomp, CI ee8f12a
      - met
 
 The threshold model, in its `make error-rate` run before the kick fingers,
@@ -443,10 +450,10 @@ noise that the transistor benches cannot show. At sf_cold the model left
 1 % of comparators more than 5.13 mV from their taps after calibration (9.03
 mV at most), where the offset bench's 16 samples then read 3.21 mV at most.
 
-In the energy bench of the CI run of 5a074d8 the column took 12.09 pJ per
-conversion (vdd 8.84, vladder 1.93, vref 0.93, clock input 0.40 pJ; vpre
+In the energy bench of the CI run of ee8f12a the column took 12.17 pJ per
+conversion (vdd 8.88, vladder 1.93, vref 0.93, clock input 0.43 pJ; vpre
 takes energy back, which counts as zero) and the sequencer at gate level
-2.51 pJ (vdd 1.68, clock input 0.83), 14.60 pJ in all. In the CI run of a2e72f4, before
+2.51 pJ (vdd 1.68, clock input 0.83), 14.67 pJ in all. In the CI run of a2e72f4, before
 the kick fingers, the column took 11.29 pJ and the sequencer at gate level
 2.51 pJ (vdd 1.68, clock input 0.83 pJ, synthesised netlist without its
 clock tree, about 0.25 pJ below the routed one). The calcomp's own energy in
@@ -456,11 +463,11 @@ conversion (Design notes, section 7.16). Eight of the sequencer's 60 flops
 see the clock while converting.
 
 The fine pump step referred to the input misses its row at every corner
-where it is measured (5.76 to 7.69 mV), towards the +0.2 V end of the trim
+where it is measured (5.69 to 7.66 mV), towards the +0.2 V end of the trim
 range, where the threshold-per-trim slope steepens at tap 1; at ss_cold and
 sf_cold the threshold at tap 4 did not follow the last step at -0.2 V, so no
 figure was given there. The fine step away from zero at tap 1 and +0.2 V of
-trim is 2.40 mV of trim at ss_cold, against 3.1 mV (signoff/pending,
+trim is 2.42 mV of trim at ss_cold, against 3.1 mV (signoff/pending,
 pump_fine_step_min).
 
 6 Area
@@ -481,7 +488,7 @@ table.
      - Area
    * - calcomp, one
      - drawn (layout/calcomp.py), calcomp configuration's run in the CI runs
-       of f063be5 and 5a074d8
+       of 5a074d8 and ee8f12a
      - 305.9 um by 39.3 um
      - 12,023 um2
    * - 7 calcomps
@@ -528,7 +535,7 @@ The plots are made by the scripts beside them in doc/ (`make plots` and
 
 Codes read at each valid strobe of the column bench against the code of each
 conversion's MAC value, at every corner and in both samples (extracted
-calcomps, CI run of 5a074d8).
+calcomps, CI run of ee8f12a).
 
 .. image:: column_calibration.png
 
@@ -542,7 +549,7 @@ calibration; the cause was not traced.
 
 Offsets at taps 1, 4 and 7 before calibration and after it, on the
 transistors and in the threshold model, in the eight samples of the model
-bench at tt (CI run of 5a074d8), whose transistors' thresholds come from its
+bench at tt (CI run of ee8f12a), whose transistors' thresholds come from its
 calibration transient with each positive input on an isolated Ctop / 7
 (signoff/pending, model_drive). The dashed lines are the residual offset
 limit.

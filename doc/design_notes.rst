@@ -1351,6 +1351,21 @@ named.
     energy by -10 % and its clock energy by +49 % at trtol 14, so it stays
     at 7.
 
+    The CI run of de9f6ee with these settings read 0.43 to 4.36 mV after
+    calibration in all 80 offset runs, where the run of 0957db1 at trtol 7
+    had read up to 5.43 mV (tap 7 of sf_cold, sample 13, now -3.62 mV) and
+    given no figure in two runs. signoff fails a pending row under which
+    nothing fails, so that run ended SIGNOFF FAIL on the offset_residual
+    row alone and was stopped in its planted faults; the row left the
+    pending list, and the project's rows residual_margin and settle_stretch
+    record that the residual is a dither end point met without a shown
+    margin and that one column run (ff_hot, sample 2) now settles at 43
+    clocks, past the stretch row's 32, where it settled at 26 at trtol 7.
+    The CI run of ee8f12a, with the same figures, took 82 min (4912 s)
+    against 96: 71 min of spec runs (558 run minutes against 645; offset 173
+    against 236, model 52 against 81) and 9.5 min of planted faults against
+    12.3.
+
 7 Layout
 --------
 

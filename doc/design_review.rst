@@ -301,4 +301,5 @@ The findings are listed in the following table.
      - high
      - Kick fingers through a pass device; 2/2 um switches; 1.6 um pair.
      - offset bench; make thresholds
-     - open: drift, ss_cold fine step regressed
+     - open: drift, ss_cold fine step regressed; residual 4.36 mV at most,
+       without a margin over the dither (CI run of ee8f12a)

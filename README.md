@@ -14,25 +14,29 @@ verification, the set-up and the files.
 
 ## 1 Status
 
-In the CI run of 5a074d8 (`bash .ci/run` on a clean clone with an empty HOME, section 3) the column converted with
-no code error and settled in 26 clocks in all ten column runs (five corners, two samples each) with the calcomp's
-drawn and extracted layout in every bench, the sleep current met its row at ff_hot at both supplies (90.1 nA at
-1.62 V, 89.7 nA at 1.98 V), and the threshold model agreed with the transistors within 1.47 mV at tt over 8
-samples. The column's configuration ended SIGNOFF OPEN: everything that failed is listed in signoff/pending. The
-offset bench, which drives each positive input as the column drives the top plate, read 0.51 to 5.43 mV after
-calibration in 78 of its 80 runs, over the 5 mV of the residual offset row at tap 7 of one sf_cold sample, and two
-runs gave no figure because their search at tap 7 crossed by 1.1 to 1.2 mV: a calibrated threshold ends where a
-dither of fine steps several mV wide at the input stops, and it follows its decision history (Design notes,
-sections 4.24 and 6.35). Inside the whole column comparators 1, 4 and 7 sat at +0.41, +3.31 and +3.06 mV
-(`make thresholds`, tt, nominal, on the circuits of f063be5, which are this revision's). The kick-cancelling
-fingers that mend the offset seen inside the column (section 4.22) cost two rows that held before them: the
-drift bench read 1.02 mV against 1 mV in one of its four samples at ff_hot (section 4.24), and the fine pump step
-away from zero at tap 1 and +0.2 V of trim read 2.40 mV against 3.1 mV at ss_cold. Energy per conversion is 14.60
-pJ against 8 pJ, and the fine pump step referred to the input is not met. Only a last line of SIGNOFF PASS is
-signed off.
+In the CI run of ee8f12a (`bash .ci/run` on a clean clone with an empty HOME, section 3) the column converted with
+no code error in all ten column runs (five corners, two samples each) with the calcomp's drawn and extracted
+layout in every bench, and settled in 26 clocks in nine of them and in 43 in one (ff_hot, sample 2), within the
+settling row's 64 clocks but past the stretch row's 32 (signoff/pending, settle_stretch). The sleep current met
+its row at ff_hot at both supplies (90.1 nA at 1.62 V, 89.7 nA at 1.98 V), and the threshold model agreed with the
+transistors within 1.92 mV at tt over 8 samples. The offset bench, which drives each positive input as the column
+drives the top plate, read 0.43 to 4.36 mV after calibration in all 80 of its runs, within the 5 mV of the
+residual offset row. The same circuits read 5.43 mV at tap 7 of one sf_cold sample, and gave no figure in two
+runs, in the CI run of 0957db1, whose decks differed only in ngspice's truncation tolerance: a calibrated
+threshold ends where a dither of fine steps several mV wide at the input stops, and it follows small numerical
+differences and its decision history, so the row is met without a shown margin (Design notes, sections 4.24,
+6.35 and 6.36; signoff/pending, residual_margin). Inside the whole column comparators 1, 4 and 7 sat at +0.41,
++3.31 and +3.06 mV (`make thresholds`, tt, nominal, on the circuits of f063be5, which are this revision's). The
+kick-cancelling fingers that mend the offset seen inside the column (section 4.22) cost two rows that held before
+them: the drift bench read 1.02 mV against 1 mV in one of its four samples at ff_hot (section 4.24), and the fine
+pump step away from zero at tap 1 and +0.2 V of trim read 2.42 mV against 3.1 mV at ss_cold. Energy per
+conversion is 14.67 pJ against 8 pJ, and the fine pump step referred to the input is not met. The column's
+configuration ended SIGNOFF OPEN: everything that failed is listed in signoff/pending. Only a last line of
+SIGNOFF PASS is signed off.
 
-The whole CI run took 96 minutes on this 8-core machine, within CI's limit of 120 minutes but past the 90 asked
-of it (section 3, signoff/pending ci_time).
+The whole CI run took 82 minutes on this 8-core machine, within the 90 asked of it and CI's limit of 120. The CI
+run of 0957db1, which took 96 minutes here, did not finish within 120 minutes on the machine that judges CI, so
+the margin there is not shown (section 3, signoff/pending ci_time).
 signoff/pending lists every row and part that is not met, not run or not built, and CI prints it.
 
 ## 2 Verification
@@ -62,7 +66,7 @@ model's block and calibration decks with a collapsed timestep and moved the drif
 |---|---|---|
 | column | whole column, RTL sequencer through d_cosim, wake-up, calibration, 23 conversions covering MAC 0 to 16, weights written through the port while converting, among them an active row written to its opposite value with the request starting in clock 1 and another in clock 2 | code errors, clocks from wake-up until every comparator has settled, each comparator's trim (hold node against its compensation gate) at the end |
 | energy | as column, 17 conversions of MAC 0 to 16 at 25 MS/s, then the synthesised sequencer at transistor level (the kit's cell netlists) in a short deck of its own over the same conversions | energy per conversion from vdd, vpre, vref, vladder and the clock input, a source that takes energy back counted as zero, and the sequencer's own energy |
-| sleep | as column, wake low, clock stopped low after 8 clocks, at ff_hot with vdd at 1.62 V and at 1.98 V | current from every source, averaged 3.0 to 3.5 us after the clock stops: 90.1 nA at 1.62 V and 89.7 nA at 1.98 V (CI runs of f063be5 and 5a074d8, extracted calcomp) |
+| sleep | as column, wake low, clock stopped low after 8 clocks, at ff_hot with vdd at 1.62 V and at 1.98 V | current from every source, averaged 3.0 to 3.5 us after the clock stops: 90.1 nA at 1.62 V and 89.7 nA at 1.98 V (CI runs of f063be5, 5a074d8 and ee8f12a, extracted calcomp) |
 | offset | ladder, calcomps at taps 1, 4 and 7, hold and bias loads on the other taps; each positive input on a seventh of the top plate driven as the column drives it: precharged to vpre by a scaled precharge switch with its dummy, then lifted by unit capacitors whose bottom plates scaled bitcell drivers take to vref or hold at ground, with one row's share lifted by the bench-side search level through 100 Ohm; each search step a conversion of two clocks | thresholds before calibration (during the hold precharge) and after it, each midway between the closest levels decided high and low of a successive-approximation search (32 mV first stride, each later one 0.55 of the last, the first conversion of each search a warm-up) |
 | steps | ladder, calcomps at taps 1, 4 and 7 and the loads on the other taps as in offset, each positive input sampled onto an isolated Ctop / 7 through a transmission gate, hold and bias forced 0.2 V apart each way, a 12-step binary search (64 mV first stride), one coarse and one fine step each way, then one more coarse step towards zero and a second search (36 mV first stride) | pump steps in mV of trim and referred to the input by the local threshold-per-trim slope, threshold at each end (trim reach) |
 | drift | ladder, one calcomp at tap 7, hold and bias forced 0.25 V apart, then clocked as in conversion for 20 us with the top plate 10 mV above and below its threshold in turn | threshold change over the 20 us, hold droop, trim droop |
@@ -122,36 +126,38 @@ over mismatch draws and input patterns at every corner, outside CI (Code error r
 the sequencer's flow alone, and `make crossings` runs the short benches once at the crossings of the
 specification's ranges that the locked corners leave out (Crossings document).
 
-The whole CI run of commit 0957db1 (`bash .ci/run` on a clean clone with an empty HOME, 8 cores, from 14:57 UTC)
-took 96 minutes (5775 s), within CI's limit of 120 minutes but past the 90 asked of it, and ended green: SIGNOFF
-PASS for the calcomp and SIGNOFF OPEN for the column, every failed row being listed in signoff/pending. Its
-benches, each run on one core with every core busy, are given in the following table, in minutes from the start
-of the column's configuration, which began about a minute in (set-up, pytest, layout, synthesis and the calcomp
+The whole CI run of commit ee8f12a (`bash .ci/run` on a clean clone with an empty HOME, 8 cores, from 21:14 UTC)
+took 82 minutes (4912 s), within the 90 asked of it and CI's limit of 120 minutes, and ended green: SIGNOFF PASS
+for the calcomp and SIGNOFF OPEN for the column, every failed row being listed in signoff/pending. Its benches,
+each run on one core with every core busy, are given in the following table, in minutes from the start of the
+column's configuration, which began about a minute in (set-up, pytest, layout, synthesis and the calcomp
 configuration's 20 s).
 
 | Bench | Runs | Each | Minutes from the start | Run minutes |
 |---|---|---|---|---|
-| column | 10 (5 corners, 2 samples) | 16.8 to 20.9 min | 0 to 35, eight runs and then two | 185 |
-| energy | 1 (tt) | 29.7 min, the column deck and then the gate-level deck | 18 to 48 | 30 |
-| drift | 4 (ff_hot, tap 7) | 11.6 to 13.4 min | 18 to 33 | 50 |
-| sleep | 2 (ff_hot, 1.62 and 1.98 V) | 10.1 to 12.8 min | 21 to 43 | 23 |
-| model | 8 (tt) | 9.1 to 11.1 min | 31 to 52 | 81 |
-| sequencer | 1 | seconds | 43 | 0 |
-| flow | 1 | 2.0 min | 43 to 45 | 2 |
-| offset | 80 (5 corners, 16 samples) | 2.2 to 3.9 min | 43 to 77 | 236 |
-| noise | 5 | seconds | 75 | 0 |
-| flip | 1, two sweeps | 1.9 min | 75 to 77 | 2 |
-| steps | 5 | 1.8 to 2.3 min | 75 to 78 | 10 |
-| margin | 5 | 5.1 to 5.8 min | 77 to 83 | 27 |
-| planted faults | 3 (steps at 5 corners; sleep at 2 supplies; sequencer bench), all caught | steps 2.3 to 2.9 min, sleep 10.8 and 12.2 min, the sequencer bench seconds | 83 to 95 | about 37 |
+| column | 10 (5 corners, 2 samples) | 16.2 to 20.6 min | 0 to 36, eight runs and then two | 192 |
+| energy | 1 (tt) | 25.1 min, the column deck and then the gate-level deck | 20 to 45 | 25 |
+| drift | 4 (ff_hot, tap 7) | 13.7 to 14.4 min | 20 to 34 | 56 |
+| sleep | 2 (ff_hot, 1.62 and 1.98 V) | 10.1 to 10.6 min | 21 to 41 | 21 |
+| model | 8 (tt) | 5.5 to 7.3 min | 34 to 47 | 52 |
+| sequencer | 1 | seconds | 40 | 0 |
+| flow | 1 | 1.8 min | 40 to 42 | 2 |
+| offset | 80 (5 corners, 16 samples) | 1.6 to 2.7 min | 41 to 66 | 173 |
+| noise | 5 | seconds | 64 | 0 |
+| flip | 1, two sweeps | 1.7 min | 64 to 66 | 2 |
+| steps | 5 | 1.7 to 2.4 min | 64 to 68 | 11 |
+| margin | 5 | 4.4 to 5.2 min | 66 to 71 | 25 |
+| planted faults | 3 (steps at 5 corners; sleep at 2 supplies; sequencer bench), all caught | steps 1.7 to 1.9 min, sleep 8.2 and 9.5 min, the sequencer bench seconds | 71 to 81 | about 27 |
 
-The spec runs took 645 run minutes on eight cores, 83 minutes of wall time, and the planted faults 12.3 minutes,
-most of it the two sleep runs of ladder_enable_tied_on. A run's cost is its number of time points, set by
+The spec runs took 558 run minutes on eight cores, 71 minutes of wall time, and the planted faults 9.5 minutes,
+most of it the two sleep runs of ladder_enable_tied_on. A run's cost is its number of Newton iterations, set by
 three to seven comparators regenerating at their thresholds and running their pump sequences in every
-calibration clock, times each extracted calcomp's 195 transistors (sections 6.29 and 6.35). The ten column runs
-and 80 offset runs that the locked corners and samples fix took 421 of the 645 run minutes. `make column`, the
-main job, took 44 minutes on an earlier machine with nothing else running (both tt samples side by side, commit
-9a1aed7, before the faster settings); its two tt runs took about 19 minutes each in this CI run.
+calibration clock, times each extracted calcomp's 198 transistors (sections 6.29, 6.35 and 6.36). The ten column
+runs and 80 offset runs that the locked corners and samples fix took 365 of the 558 run minutes. The CI run of
+0957db1, at trtol 7, took 96 minutes here (645 run minutes, 12.3 minutes of faults). `make column`, the main job,
+took 44 minutes on an earlier machine with nothing else running (both tt samples side by side, commit 9a1aed7,
+before the faster settings); its two tt runs took about 16 minutes each (signoff sim
+at this revision's settings, with other runs sharing the machine).
 
 ## 4 Files
 
