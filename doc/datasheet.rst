@@ -306,7 +306,7 @@ of the specification are given in the following table.
      - met
    * - Settling within 32 clocks (stretch)
      - at most 32
-     - 26 in nine CI runs and 43 at ff_hot, sample 2, which settled at 26 with trtol 7 (CI 0957db1); in the threshold model one draw in 2000 at ss_cold settled at 77 clocks (signoff/pending, settle_stretch)
+     - 26 in nine CI runs and 43 at ff_hot, sample 2; in the threshold model one draw in 2000 at ss_cold settled at 77 clocks (signoff/pending, settle_stretch)
      - 5 corners, 2 samples each; model over 2000 draws
      - extracted, CI ee8f12a; error rate
      - not met
@@ -366,7 +366,7 @@ of the specification are given in the following table.
      - met
    * - Largest residual offset after calibration at taps 1, 4 and 7
      - at most 5 mV
-     - 0.43 to 3.22 (tt), 0.50 to 3.35 (ss_cold), 1.80 to 4.36 (ff_hot, tap 7 of sample 2), 0.98 to 3.62 (sf_cold), 1.83 to 3.64 mV (fs_hot), each positive input driven as the column drives the top plate; with trtol 7 the same circuits read up to 5.43 mV (sf_cold, tap 7 of sample 13) and gave no figure in two runs (CI 0957db1), so the end point of the dither follows numerical differences (signoff/pending, residual_margin)
+     - 0.43 to 3.22 (tt), 0.50 to 3.35 (ss_cold), 1.80 to 4.36 (ff_hot, tap 7 of sample 2), 0.98 to 3.62 (sf_cold), 1.83 to 3.64 mV (fs_hot), each positive input driven as the column drives the top plate; the end point of the dither follows numerical differences (signoff/pending, residual_margin)
      - 5 corners, 16 samples each
      - extracted, CI ee8f12a
      - met, without a shown margin

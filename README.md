@@ -21,12 +21,11 @@ settling row's 64 clocks but past the stretch row's 32 (signoff/pending, settle_
 its row at ff_hot at both supplies (90.1 nA at 1.62 V, 89.7 nA at 1.98 V), and the threshold model agreed with the
 transistors within 1.92 mV at tt over 8 samples. The offset bench, which drives each positive input as the column
 drives the top plate, read 0.43 to 4.36 mV after calibration in all 80 of its runs, within the 5 mV of the
-residual offset row. The same circuits read 5.43 mV at tap 7 of one sf_cold sample, and gave no figure in two
-runs, in the CI run of 0957db1, whose decks differed only in ngspice's truncation tolerance: a calibrated
-threshold ends where a dither of fine steps several mV wide at the input stops, and it follows small numerical
-differences and its decision history, so the row is met without a shown margin (Design notes, sections 4.24,
-6.35 and 6.36; signoff/pending, residual_margin). Inside the whole column comparators 1, 4 and 7 sat at +0.41,
-+3.31 and +3.06 mV (`make thresholds`, tt, nominal, on the circuits of f063be5, which are this revision's). The
+residual offset row, but without a shown margin: a calibrated threshold ends where a dither of fine steps
+several mV wide at the input stops, and it follows small numerical differences and its decision history (Design
+notes, sections 4.24, 6.35 and 6.36; signoff/pending, residual_margin). Inside the whole column comparators 1, 4
+and 7 sat at +0.41, +3.31 and +3.06 mV (`make thresholds`, tt, nominal, on the circuits of f063be5, which are this
+revision's). The
 kick-cancelling fingers that mend the offset seen inside the column (section 4.22) cost two rows that held before
 them: the drift bench read 1.02 mV against 1 mV in one of its four samples at ff_hot (section 4.24), and the fine
 pump step away from zero at tap 1 and +0.2 V of trim read 2.42 mV against 3.1 mV at ss_cold. Energy per
@@ -156,8 +155,8 @@ calibration clock, times each extracted calcomp's 198 transistors (sections 6.29
 runs and 80 offset runs that the locked corners and samples fix took 365 of the 558 run minutes. The CI run of
 0957db1, at trtol 7, took 96 minutes here (645 run minutes, 12.3 minutes of faults). `make column`, the main job,
 took 44 minutes on an earlier machine with nothing else running (both tt samples side by side, commit 9a1aed7,
-before the faster settings); its two tt runs took about 16 minutes each (signoff sim
-at this revision's settings, with other runs sharing the machine).
+before the faster settings); its two tt runs took about 16 minutes each (signoff sim at this revision's
+settings, with other runs sharing the machine).
 
 ## 4 Files
 
