@@ -92,7 +92,7 @@ column: setup layout gates
 
 # Comparators 7, 4 and 1 searched inside the column after calibration
 thresholds: setup layout gates
-	signoff sim benches/thresholds.toml thresholds --corner tt
+	signoff sim benches/thresholds.toml thresholds
 
 # Datasheet plots from the column and model runs of a whole run (default:
 # the last `make test`); RUN=build/signoff/wesmar.sim.column/spec/column takes

@@ -86,17 +86,20 @@ xplate    xcol.top plate sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 * Run
 * ============================================================================
 
-* As in the column deck, whose two runs stopped on a clock edge without them
-.option rshunt=1e13 xmu=0.45 klu
+* As in the column deck, whose two runs stopped on a clock edge without them,
+* with its tolerances and step limit (Sign-off configuration, simulator
+* settings)
+.option rshunt=1e13 xmu=0.45 klu reltol=1e-3
 
 .csparam tstop={tstop}
 
 .control
 set num_threads=1
+set xtrtol=14
 set wr_singlescale
 set wr_vecnames
 save wake xcol.cclk xcol.top xcol.tap1 xcol.tap4 xcol.tap7 dec1 dec4 dec7
-tran 0.5n $&tstop
+tran 0.5n $&tstop 0 0.1n
 let cclk = v(xcol.cclk)
 let top = v(xcol.top)
 let tap1 = v(xcol.tap1)

@@ -369,7 +369,7 @@ of the specification are given in the following table.
      - 0.43 to 3.22 (tt), 0.50 to 3.35 (ss_cold), 1.80 to 4.36 (ff_hot, tap 7 of sample 2), 0.98 to 3.62 (sf_cold), 1.83 to 3.64 mV (fs_hot), each positive input driven as the column drives the top plate; the end point of the dither follows numerical differences (signoff/pending, residual_margin)
      - 5 corners, 16 samples each
      - extracted, CI ee8f12a
-     - met, without a shown margin
+     - not met: 5.43 mV at tap 7 of sf_cold, sample 13, with trtol 7 (CI 0957db1); inside the whole column comparator 7 fails 5 mV at ff_hot and sf_cold (column_offset_residual below)
    * - Largest uncalibrated offset at the same taps (printed beside the residual)
      - printed
      - 2.49 to 15.34 (tt), 3.05 to 12.22 (ss_cold), 2.05 to 14.97 (ff_hot), 4.97 to 15.73 (sf_cold), 2.18 to 13.96 mV (fs_hot)
@@ -438,6 +438,12 @@ rows rest on. They are given in the following table.
      - tt, ss_cold, ff_hot
      - extracted calcomp, CI ee8f12a
      - met
+   * - Calibrated threshold of comparators 1, 4 and 7 searched inside the whole column (column_offset_residual, outside CI)
+     - at most 5 mV
+     - comparator 7: 3.20 to 4.04 (tt), 4.25 to 4.98 (ss_cold), 4.18 to 5.62 (ff_hot), 4.87 to 6.06 (sf_cold), 2.98 to 3.27 mV (fs_hot); comparator 4 at most 3.88, comparator 1 at most 1.92 mV
+     - 5 corners, 2 samples each
+     - extracted calcomp, `make thresholds` on this revision
+     - not met (signoff/pending, column_thresholds)
 
 The threshold model, in its `make error-rate` run before the kick fingers,
 which was not run again since (Code error rate document), gave no code error in

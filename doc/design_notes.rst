@@ -522,6 +522,50 @@ named.
     residual's systematic part at tap 7 under slow nfets is the larger
     fault and is not mended by it.
 
+4.26 Offset inside the column at the other corners
+    The thresholds bench ran at tt alone, nominal, and read comparator 7
+    within 5 mV there. It now runs at the five corners of the locked rows with
+    two mismatch samples each, on the column deck's tolerances and step limit
+    (reltol 1e-3, trtol 14, 0.1 ns), and each search's first step, the first
+    conversion after calibration or after the search before it, moves the
+    search but enters no bracket. Run by `make thresholds` (extracted calcomp,
+    this revision, 2026-12-29, ten runs of 20 to 23 min on five cores), the
+    calibrated thresholds of comparators 7, 4 and 1 less their taps were:
+
+    ==========  ==============  ==============  ==============  ==============  ==============
+    Comparator  tt              ss_cold         ff_hot          sf_cold         fs_hot
+    ==========  ==============  ==============  ==============  ==============  ==============
+    7           +4.04 / +3.20   +4.98 / +4.25   +5.62 / +4.18   +6.06 / +4.87   +3.27 / +2.98
+    4           +3.72 / +1.63   +1.65 / +2.52   +3.88 / +2.57   +0.72 / +0.93   +0.65 / -0.69
+    1           +1.04 / +1.21   +1.84 / -0.33   +1.21 / +1.92   +0.38 / +1.60   +0.53 / +0.82
+    ==========  ==============  ==============  ==============  ==============  ==============
+
+    (mV, samples 1 / 2; brackets 0.03 to 0.09 mV, except at tap 7, where the
+    closest high and low steps crossed by 0.78 mV at ss_cold, sample 1, and by
+    0.18 to 0.24 mV in three other runs.)
+
+    Comparator 7 sits 2.98 to 6.06 mV above its tap at every corner and misses
+    5 mV at ff_hot and sf_cold in sample 1, while the offset bench, whose
+    calcomps each have a seventh of the top plate of their own, read at most
+    4.36 mV at tap 7 over 80 runs (CI run of ee8f12a). What the whole column
+    adds is the shared top plate: in the same clock edge the six other
+    comparators decide with 110 to 670 mV of overdrive on it, and at tap 7 all
+    six decide high. Where a search's steps crossed, the threshold follows the
+    decisions before it (signoff/pending, offset_search_path).
+
+    One diagnosis was run, on scratch copies of the comparator's schematic
+    with ideal capacitors from each input to the opposite first-stage node
+    (the input pair's gate-drain overlap is about 2 fF). At ff_hot, nominal,
+    the bench read taps 7, 4 and 1 at -3.78, +4.95 and -0.60 mV on the plain
+    schematic, -3.31, +1.73 and +2.60 mV with 2 fF, and +6.80, +3.60 and +5.21
+    mV with 4 fF (signoff sim --schematic, 2026-12-29), where the extracted
+    calcomp's nominal run read +4.77, +2.94 and -0.11 mV. The thresholds do
+    not move steadily with the capacitance, and the plain schematic lies 8.5
+    mV from the extracted calcomp at tap 7, so the calibrated end point moves
+    by more than the Miller kick that was the target, and which part of the
+    column moves the threshold is not found. The fault is not mended
+    (signoff/pending, column_thresholds).
+
 5 Sequencer
 -----------
 
@@ -1064,7 +1108,7 @@ named.
     transistors, the 64 calibration clocks and the locked samples fix the
     number of runs and clocks, and none of the settings above moved the
     points, so a run's cost falls only with fewer transistors or fewer
-    events in the calcomp (signoff/pending, ci_time).
+    events in the calcomp.
 
 6.30 Comparator thresholds inside the column
     The offset bench samples each comparator's positive input onto its own
@@ -1086,10 +1130,9 @@ named.
     conversion after calibration, decided high at +2.11 mV, and the eleven
     after it put the threshold between +4.01 and +4.08 mV, the same 2 mV
     that the offset bench's first conversion after calibration shows
-    (signoff/pending, offset_search_path). A run takes about 28 minutes, and signoff would
-    start it after every locked row's runs, so its row is judged by `make
+    (signoff/pending, offset_search_path). Its row is judged by `make
     thresholds` outside CI (Sign-off configuration, thresholds in the
-    column).
+    column), at every corner since section 4.26.
 
     The column's comparator clock takes 0.25 ns from 10 % to 50 % of the
     supply, and the top plate already moves within that time. Read 0.2 ns

@@ -296,10 +296,10 @@ The findings are listed in the following table.
      - sleep bench, both supplies
      - fixed: 90.1 and 89.7 nA (CI run of f063be5)
    * - S-2
-     - Column tap 7, tt: +10.2 mV; the input kick moves the driver-held top
-       plate unlike the copies.
+     - Column tap 7: +10.2 mV; kick moves the driven top plate, not the
+       copies.
      - high
-     - Kick fingers through a pass device; 2/2 um switches; 1.6 um pair.
+     - Kick fingers; 2/2 um switches; 1.6 um pair.
      - offset bench; make thresholds
-     - open: drift, ss_cold fine step regressed; residual 4.36 mV at most,
-       without a margin over the dither (CI run of ee8f12a)
+     - open: column tap 7 6.06 mV (sf_cold); drift, fine step
+       regressed

@@ -177,3 +177,19 @@ def test_main_fails_on_missing_or_garbled_data(tmp_path):
                                  "--calibration-clocks", str(calibration), "--steps", str(steps)]) == 1
     with pytest.raises(waveform.WaveformError):
         thresholds_post.search_steps(waves, VDD, calibration, steps)
+
+
+def test_main_leaves_out_each_search_first_step(tmp_path, capsys):
+    # The first conversion of each search decides low 30 mV above its
+    # threshold; the later steps bracket the threshold as before.
+    thresholds = {7: 9.2, 4: -5.67, 1: 2.35}
+    waves, calibration, steps = synthetic(thresholds)
+    for index, comparator in enumerate(thresholds_post.COMPARATORS):
+        rise = waves["time"][0] + 60e-9 + (calibration + index * steps) * SPACING
+        span = (waves["time"] >= rise + 2e-9) & (waves["time"] < rise + SPACING)
+        waves[f"dec{comparator}"][span] = 0.0
+    assert run(tmp_path, waves, calibration, steps) == 0
+    found = figures(capsys.readouterr().out)
+    for comparator, value in thresholds.items():
+        assert found[f"tap{comparator}_mv"] == pytest.approx(value, abs=1e-3)
+    assert found["residual_mv"] == pytest.approx(9.2, abs=1e-3)

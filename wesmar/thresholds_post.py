@@ -25,6 +25,12 @@ AFTER = 1e-9
 # A decision level between these fractions of the supply is neither high nor low
 LOW, HIGH = 0.2, 0.8
 
+# Each search's first step is the first conversion after calibration or after
+# the search before it, which decides a few mV away from the later ones
+# (Design notes, section 6.30), so it moves the search but enters no bracket,
+# as in the offset bench. The strides after it add up to 1.2 times the first.
+WARM_UP = 1
+
 
 def decision(level, vdd):
     if level < LOW * vdd:
@@ -109,14 +115,15 @@ def main(argv=None):
         vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
         waves = waveform.read_wrdata(data)
         searches = search_steps(waves, vdd, args.calibration_clocks, args.steps)
-        found = {comparator: threshold(*searches[comparator]) for comparator in COMPARATORS}
+        found = {comparator: threshold(*(part[WARM_UP:] for part in searches[comparator]))
+                 for comparator in COMPARATORS}
         residual = largest_magnitude([value for value, _ in found.values()])
     except (waveform.WaveformError, ValueError, KeyError) as error:
         print(f"thresholds_post: {error}", file=sys.stderr)
         return 1
     for comparator in COMPARATORS:
         steps = "  ".join(f"{1e3 * level:+.3f}{'H' if bit else 'L'}" for level, bit in zip(*searches[comparator]))
-        print(f"* comparator {comparator}  top - tap in mV, decision: {steps}")
+        print(f"* comparator {comparator}  top - tap in mV, decision (the first a warm-up): {steps}")
     for comparator in sorted(COMPARATORS):
         value, bracket = found[comparator]
         print(f"tap{comparator}_mv = {1e3 * value:.4f}")

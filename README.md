@@ -20,22 +20,22 @@ layout in every bench, and settled in 26 clocks in nine of them and in 43 in one
 settling row's 64 clocks but past the stretch row's 32 (signoff/pending, settle_stretch). The sleep current met
 its row at ff_hot at both supplies (90.1 nA at 1.62 V, 89.7 nA at 1.98 V), and the threshold model agreed with the
 transistors within 1.92 mV at tt over 8 samples. The offset bench, which drives each positive input as the column
-drives the top plate, read 0.43 to 4.36 mV after calibration in all 80 of its runs, within the 5 mV of the
-residual offset row, but without a shown margin: a calibrated threshold ends where a dither of fine steps
-several mV wide at the input stops, and it follows small numerical differences and its decision history (Design
-notes, sections 4.24, 6.35 and 6.36; signoff/pending, residual_margin). Inside the whole column comparators 1, 4
-and 7 sat at +0.41, +3.31 and +3.06 mV (`make thresholds`, tt, nominal, on the circuits of f063be5, which are this
-revision's). The
-kick-cancelling fingers that mend the offset seen inside the column (section 4.22) cost two rows that held before
+drives the top plate, read 0.43 to 4.36 mV after calibration in all 80 of its runs, but the residual offset row
+is not met: the same circuits read 5.43 mV at tap 7 of sf_cold with trtol 7 (CI run of 0957db1; signoff/pending,
+residual_margin), and inside the whole column comparator 7 fails 5 mV at ff_hot and sf_cold: 5.62 and 6.06 mV in
+sample 1, 2.98 to 4.98 mV in the other eight runs, with comparators 4 and 1 within 3.88 and 1.92 mV (`make
+thresholds` on this revision, five corners, two samples each, extracted calcomp; signoff/pending, column_thresholds). The
+kick-cancelling fingers lower the offset seen inside the column at tt (comparator 7 still fails 5 mV at ff_hot;
+Design notes, section 4.22) and cost two rows that held before
 them: the drift bench read 1.02 mV against 1 mV in one of its four samples at ff_hot (section 4.24), and the fine
 pump step away from zero at tap 1 and +0.2 V of trim read 2.42 mV against 3.1 mV at ss_cold. Energy per
 conversion is 14.67 pJ against 8 pJ, and the fine pump step referred to the input is not met. The column's
 configuration ended SIGNOFF OPEN: everything that failed is listed in signoff/pending. Only a last line of
 SIGNOFF PASS is signed off.
 
-The whole CI run took 82 minutes on this 8-core machine, within the 90 asked of it and CI's limit of 120. The CI
-run of 0957db1, which took 96 minutes here, did not finish within 120 minutes on the machine that judges CI, so
-the margin there is not shown (section 3, signoff/pending ci_time).
+The whole CI run took 82 minutes on this 8-core machine, within the 90 asked of it and CI's limit of 120, and the
+CI run of 0101aec, with the same circuits and benches, passed in 60 minutes (3607 s) on the machine that judges CI
+(section 3).
 signoff/pending lists every row and part that is not met, not run or not built, and CI prints it.
 
 ## 2 Verification
@@ -71,7 +71,7 @@ model's block and calibration decks with a collapsed timestep and moved the drif
 | drift | ladder, one calcomp at tap 7, hold and bias forced 0.25 V apart, then clocked as in conversion for 20 us with the top plate 10 mV above and below its threshold in turn | threshold change over the 20 us, hold droop, trim droop |
 | noise | comparator core, .noise on the first stage frozen at mid-integration (Sparse, since KLU has no noise analysis) | input-referred noise, an estimate |
 | flip | ladder, one calcomp at tap 4, uncalibrated, top plate stepped from -15 to +15 mV about its tap over 120 clocks | decision changes, exactly one at each of the two settings: the worse of the two sweeps is printed |
-| thresholds | run by `make thresholds`, outside CI: as column, with the bench clock through a kit clkbuf_4, 2 fF on each decision and a 302 fF MIM plate on the top net driven through 100 Ohm to a bench-side search level while share is high and to ground while it is low; after calibration 36 conversions hold MAC 14, 8 and 2 in turn, one step each of a 12-step successive-approximation search (32 mV first stride at the top plate, each later one 0.55 of the last) | thresholds of comparators 7, 4 and 1 after calibration (top plate less tap just before the comparator clock, midway between the closest steps decided high and low) and the largest of them |
+| thresholds | run by `make thresholds`, outside CI: as column, with the bench clock through a kit clkbuf_4, 2 fF on each decision and a 302 fF MIM plate on the top net driven through 100 Ohm to a bench-side search level while share is high and to ground while it is low; after calibration 36 conversions hold MAC 14, 8 and 2 in turn, one step each of a 12-step successive-approximation search (32 mV first stride at the top plate, each later one 0.55 of the last, the first step a warm-up outside the bracket), at five corners with two samples each | thresholds of comparators 7, 4 and 1 after calibration (top plate less tap just before the comparator clock, midway between the closest steps decided high and low) and the largest of them |
 | margin | whole column without the sequencer, comparators held in reset, a wake-up of 16 clocks with hpre high, phases and row inputs from bench sources, weights set by .ic, 17 conversions of MAC 0 to 16 | smallest distance of a top-plate level from its tap at the end of clock 1, gain from a straight line through the levels |
 | model | command: block runs of the extracted calcomp at taps 1, 4 and 7 (threshold searches at forced trims, null trim, pump steps, frozen first stage with .noise, hold leakage), the threshold model fitted on them, and a calibration transient of the offset bench's schedule with each positive input sampled onto an isolated Ctop / 7 through a transmission gate (signoff/pending, model_drive) | largest difference of post-calibration thresholds, model against transistors, and the fitted parameters |
 | sequencer | command: the self-checking SystemVerilog bench and the reset test in Icarus | failed checks, outputs unknown after reset |
