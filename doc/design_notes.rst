@@ -1122,7 +1122,7 @@ named.
     of the tap, but in conversion the positive input is the shared top
     plate, which all seven comparators load and kick at once (top plate
     less tap 7 falls by about 40 mV while the comparator clock is high).
-    Section 4.22 gives the cause and the mend. With the kick fingers on clk,
+    Section 4.22 gives the cause and the kick fingers. With them on clk,
     before their pass device, the same bench read +0.11, +2.65 and +3.42 mV
     (tt, nominal, extracted), and with the pass device (`make thresholds` on
     the circuits of f063be5) +0.41, +3.31 and +3.06 mV at taps 1, 4 and 7.
