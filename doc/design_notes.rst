@@ -553,7 +553,7 @@ named.
     six decide high. Where a search's steps crossed, the threshold follows the
     decisions before it (signoff/pending, offset_search_path).
 
-    One diagnosis was run, on scratch copies of the comparator's schematic
+    A first diagnosis was run, on scratch copies of the comparator's schematic
     with ideal capacitors from each input to the opposite first-stage node
     (the input pair's gate-drain overlap is about 2 fF). At ff_hot, nominal,
     the bench read taps 7, 4 and 1 at -3.78, +4.95 and -0.60 mV on the plain
@@ -562,9 +562,30 @@ named.
     calcomp's nominal run read +4.77, +2.94 and -0.11 mV. The thresholds do
     not move steadily with the capacitance, and the plain schematic lies 8.5
     mV from the extracted calcomp at tap 7, so the calibrated end point moves
-    by more than the Miller kick that was the target, and which part of the
-    column moves the threshold is not found. The fault is not mended
-    (signoff/pending, column_thresholds).
+    by more than the Miller kick that was the target.
+
+    A second look saved comparator 7's gate nets in copies of the same runs
+    (scratch copy of the bench with four more saved nodes, identical
+    thresholds; ff_hot, sf_cold and tt, sample 1). Taken from 0.45 ns before
+    the comparator clock's 50 % point and averaged over the last 16
+    calibration clocks and over the last six search steps, the difference of
+    the two gates moved by -1.5, +1.9 and +3.6 mV at 0, 0.4 and 1.0 ns after
+    that point in calibration and by +5.7, +2.7 and -8.7 mV in conversion at
+    ff_hot, so conversion less calibration was +7.1, +0.8 and -12.3 mV (+3.2,
+    -2.4 and -12.4 at sf_cold; +7.7, +1.9 and -7.1 at tt), which late in the
+    decision pulls the positive gate below the negative one, the direction of
+    the thresholds' positive shift. At ff_hot the top plate itself moved by
+    +17.2, +13.2 and -5.0 mV at those times, while the positive gate behind
+    its 2/2 um input switch moved by +72, -14 and -55 mV and the negative gate
+    on its copy by +66, -16 and -46 mV; in calibration the two gates moved by
+    +64, -6 and -39 and by +65, -8 and -43 mV. Most of the positive gate's
+    swing in conversion is therefore across its own input switch, not on the
+    shared top plate. Whether the difference comes from the comparator's own
+    kick current through that switch from a node that does not give way as a
+    copy does, or from the six other comparators' share of the top plate's
+    movement, is not separated, since the copies' nodes were not saved, so
+    which part of the column moves the threshold is not found. The fault is
+    not mended (signoff/pending, column_thresholds).
 
 5 Sequencer
 -----------
