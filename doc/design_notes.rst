@@ -578,14 +578,26 @@ named.
     +17.2, +13.2 and -5.0 mV at those times, while the positive gate behind
     its 2/2 um input switch moved by +72, -14 and -55 mV and the negative gate
     on its copy by +66, -16 and -46 mV; in calibration the two gates moved by
-    +64, -6 and -39 and by +65, -8 and -43 mV. Most of the positive gate's
-    swing in conversion is therefore across its own input switch, not on the
-    shared top plate. Whether the difference comes from the comparator's own
-    kick current through that switch from a node that does not give way as a
-    copy does, or from the six other comparators' share of the top plate's
-    movement, is not separated, since the copies' nodes were not saved, so
-    which part of the column moves the threshold is not found. The fault is
-    not mended (signoff/pending, column_thresholds).
+    +64, -6 and -39 and by +65, -8 and -43 mV. Most of each gate's swing lies
+    across its own input switch, in both modes. A third run saved the copies
+    too (ff_hot and sf_cold, samples 1 and 2, thresholds again identical) and
+    split that difference into the sources' part (top plate or positive copy,
+    less negative copy) and the input switches' part (each gate less its
+    source). At ff_hot, sample 1, the sources' part of conversion less
+    calibration was +5.7, -0.8, -8.6 and -9.5 mV at 0, 0.4, 0.8 and 1.0 ns and
+    the switches' part +1.5, +1.5, +1.5 and -2.8 mV; at sf_cold, sample 1, the
+    sources' part was +0.8, -6.8, -13.7 and -19.7 mV and the switches' part
+    +2.3, +4.4, +3.9 and +7.3 mV; ff_hot, sample 2, read as sample 1. The
+    copies moved alike in calibration (within 0.3 mV), and in conversion the
+    negative copy moved as in calibration (+11.7 to +4.3 mV at ff_hot) while
+    the top plate went from +17.2 to -5.0 mV. So the shift comes from the top
+    plate's own movement during the decision, which the seven comparators'
+    kicks make together and which at tap 7 differs from the one comparator's
+    kick that its copy, a seventh of the top plate, reproduces; the input
+    switches add little. A mend must therefore keep the top plate's movement
+    in the decision away from the comparator at its threshold, or let
+    calibration see it; neither is drawn, and the fault is not mended
+    (signoff/pending, column_thresholds).
 
 5 Sequencer
 -----------
