@@ -69,11 +69,12 @@ def test_largest_magnitude_in_both_orders():
         thresholds_post.largest_magnitude([])
 
 
-def synthetic(thresholds, calibration=4, garble=None):
+def synthetic(thresholds, calibration=4, garble=None, first_wrong=False):
     """Wake, comparator clock, top plate, taps and decisions of calibration and three searches.
 
     thresholds gives each comparator's threshold in mV. garble names a
-    comparator whose third decision sits at half the supply.
+    comparator whose third decision sits at half the supply. first_wrong
+    turns each search's first decision the wrong way.
     """
     steps = len(AROUND)
     clocks = calibration + 3 * steps
@@ -100,6 +101,8 @@ def synthetic(thresholds, calibration=4, garble=None):
             level = VDD * (difference > thresholds[comparator] * 1e-3)
             if comparator == garble and step == 2:
                 level = VDD / 2
+            if first_wrong and step == 0:
+                level = VDD - level
             waves[f"dec{comparator}"][(time >= rise + 2e-9) & (time < rise + SPACING)] = level
     return waves, calibration, steps
 
@@ -183,11 +186,7 @@ def test_main_leaves_out_each_search_first_step(tmp_path, capsys):
     # The first conversion of each search decides low 30 mV above its
     # threshold; the later steps bracket the threshold as before.
     thresholds = {7: 9.2, 4: -5.67, 1: 2.35}
-    waves, calibration, steps = synthetic(thresholds)
-    for index, comparator in enumerate(thresholds_post.COMPARATORS):
-        rise = waves["time"][0] + 60e-9 + (calibration + index * steps) * SPACING
-        span = (waves["time"] >= rise + 2e-9) & (waves["time"] < rise + SPACING)
-        waves[f"dec{comparator}"][span] = 0.0
+    waves, calibration, steps = synthetic(thresholds, first_wrong=True)
     assert run(tmp_path, waves, calibration, steps) == 0
     found = figures(capsys.readouterr().out)
     for comparator, value in thresholds.items():

@@ -27,8 +27,9 @@ LOW, HIGH = 0.2, 0.8
 
 # Each search's first step is the first conversion after calibration or after
 # the search before it, which decides a few mV away from the later ones
-# (Design notes, section 6.30), so it moves the search but enters no bracket,
-# as in the offset bench. The strides after it add up to 1.2 times the first.
+# (Design notes, section 6.30), so it moves the search but enters no bracket
+# (the offset bench's deck instead lets its first conversion move nothing).
+# The strides after it add up to 1.2 times the first.
 WARM_UP = 1
 
 
