@@ -296,7 +296,7 @@ The findings are listed in the following table.
      - sleep bench, both supplies
      - fixed: 90.1 and 89.7 nA (CI run of f063be5)
    * - S-2
-     - Column tap 7: +10.2 mV; kick moves the driven top plate, not the
+     - Column tap 7, tt: +10.2 mV; kick moves the driven top plate, not the
        copies.
      - high
      - Kick fingers; 2/2 um switches; 1.6 um pair.
