@@ -599,6 +599,58 @@ named.
     calibration see it; neither is drawn, and the fault is not mended
     (signoff/pending, column_thresholds).
 
+4.27 Three circuit attempts at the offset inside the column
+    Three changes of the calcomp were run against section 4.26's fault on
+    scratch copies (2026-12-30); none is in the circuit. Figures are of the
+    extracted calcomp unless said otherwise, comparators 7, 4 and 1 less
+    their taps, samples 1 / 2.
+
+    Attempt 1, input sampling switches. Each input reached its gate through
+    a second 2/2 um lvt transmission gate, its pfet gated by clk and its nfet
+    by clk after one inverter, and the core ran on clk after two inverters
+    (4/2 and 8/4 um), so that both gates floated through every decision in
+    both modes and no comparator's kick reached another through the top
+    plate. Drawn, it was DRC clean and LVS matched, and the calcomp delay
+    bench read 2.35 ns at ss_cold (2.16 ns without). Inside the column
+    (thresholds bench): ff_hot +3.07 / +4.35, +2.34 / +3.13, +2.08 / +0.28
+    mV; sf_cold +0.35 / +2.38, +4.81 / +6.18, +3.52 / -1.29 mV. Comparator 7
+    came within 5 mV, comparator 4 missed at sf_cold, and the offset bench
+    read tap 7 at +5.43 / +3.83 mV at ff_hot and +11.94 / +6.83 mV at
+    sf_cold. With the sampling switches the trim of sf_cold, sample 1, ran
+    to -0.35 V, and 0.2 ns before the decision the gates' difference at the
+    threshold was +6.5 mV in conversion against -0.05 mV in calibration,
+    while the tail node, which floats in reset, sat at 1.099 V after the 15 ns
+    of reset before a search's conversion and at 0.966 V after the 5 ns of a
+    calibration clock (offset bench with saved nodes).
+
+    Attempt 2, the tail precharged to the awake rail by a pfet (0.42/0.15 um,
+    gate on the core's clock), added to extracted netlists: the delay bench
+    read 2.56 ns at ss_cold against 2.5 ns, so it was not drawn. On the
+    present circuit the offset bench read -0.35 / +0.67, -0.46 / -0.89,
+    +1.89 / +2.26 mV at sf_cold.
+
+    Attempt 3, the tail precharged by an nfet from the awake rail (0.42/0.15
+    um, gate on the core's clk_b), so that each decision starts with the tail
+    near the supply less a threshold, whatever the length of the reset
+    before it. Drawn in the core's pass row with a short clk_b track and
+    riser, it was DRC clean and LVS matched, and the delay bench read 2.35
+    ns at ss_cold. The offset bench (five corners, two samples) read 1.36 to
+    2.98 mV at tt, 3.08 to 3.52 at ff_hot, 2.49 to 3.89 at sf_cold and 2.73
+    to 2.75 at fs_hot, and gave no figure at ss_cold, where the search after
+    calibration at tap 7 crossed by 1.26 mV. Inside the column (the
+    thresholds bench's extracted netlists of 2026-12-29 with the device
+    added) it was worse than without: ff_hot +4.86 / +6.44, +5.66 / +5.51,
+    -0.99 / +1.03 mV; sf_cold +6.91 / +4.61, +5.78 / +6.80, +0.45 / -0.45 mV.
+    The tail's reset level is therefore not what the column adds.
+
+    Attempts 1 and 3 together, with the inputs' coupling of section 7.20
+    taken out of the netlist, read ff_hot -0.49 / -1.38, -0.57 / -1.32,
+    -2.98 / -1.92 mV and sf_cold -6.52 / -3.25, +1.68 / +0.21, +2.48 / +1.64
+    mV inside the column: comparator 7 moved below its tap and missed again
+    at sf_cold. What these runs found and mended is the inputs' coupling in
+    the drawn channel (section 7.20); the rest of the difference between the
+    column and calibration is not traced.
+
 5 Sequencer
 -----------
 
@@ -1746,3 +1798,52 @@ named.
     in 1.76 and 2.16 ns, against 1.71 and 2.46 ns, which points to the
     uncalibrated threshold there lying nearer zero. It was not searched. The
     offset bench was not run on this layout.
+
+7.20 Inputs coupled on neighbouring tracks
+    The lower channel ran inp and inn as a pair on neighbouring tracks of one
+    band, so that both carried the same wire, and the extracted calcomp
+    coupled them by 3.22 fF. In conversion the positive input rises from vpre
+    to the top plate's level each time the top plate is shared, about 0.75 V
+    at tap 7, while the negative input sits on its copy, which floats after
+    the precharge; through the coupling the copy rose by about 5 mV at tap 7
+    (offset bench, sf_cold, sample 1, with the copy saved: about 4.5 mV with
+    the inputs on neighbouring tracks, and 5.6 mV at the decision with the
+    sampling switches of section 4.27). In calibration both inputs sit on their tap and nothing
+    rises. The step grows with the tap, as the column's thresholds did.
+    Taken out of the extracted netlists of the thresholds bench's runs of
+    2026-12-29 (scratch copies), the coupling moved comparator 7 from +5.62 /
+    +4.18 to +3.35 / +1.93 mV at ff_hot and from +6.06 / +4.87 to +3.03 /
+    +4.33 mV at sf_cold (samples 1 / 2), with comparator 4 at most 3.46 mV,
+    and tap 7 of the offset bench from +3.38 to -1.91 mV (ff_hot, sample 1)
+    and from +1.95 to -1.53 mV (sf_cold, sample 1).
+
+    Each input now runs in a band of its own between ground tracks. The
+    calcomp couples them by 1.02 fF, which the extraction does not place;
+    the core runs its input tracks with a ground track between them. inp
+    carries 13.03 fF and inn 11.86 fF (13.88 and 12.76 before), and the
+    calcomp is 305.9 um by 40.7 um (39.3 before). The thresholds bench, run
+    corner by corner with two samples each on this layout (signoff sim
+    benches/thresholds.toml thresholds, 2026-12-30), read:
+
+    ==========  ==============  ==============  ==============  ==============  ==============
+    Comparator  tt              ss_cold         ff_hot          sf_cold         fs_hot
+    ==========  ==============  ==============  ==============  ==============  ==============
+    7           +3.62 / +3.08   +5.23 / +3.65   +4.67 / +3.46   +5.12 / +4.58   +1.79 / +1.26
+    4           +1.98 / +1.42   -0.69 / +0.06   +1.26 / +2.70   +1.26 / +2.05   -1.16 / -0.46
+    1           +1.12 / +0.88   +1.68 / -0.19   +0.69 / +0.93   +0.15 / +2.75   -0.59 / +1.70
+    ==========  ==============  ==============  ==============  ==============  ==============
+
+    (mV, samples 1 / 2; at ss_cold, sample 1, tap 7's closest high and low
+    steps crossed by 0.27 mV.) Comparator 7 still misses 5 mV at ss_cold and
+    sf_cold in sample 1, by 0.23 and 0.12 mV, so the row stays unmet
+    (signoff/pending, column_thresholds). The offset bench read 0.57 to 4.55
+    mV after calibration at ff_hot and sf_cold together, 16 samples each
+    (signoff sim, 2026-12-30), against 1.80 to 4.36 and 0.98 to 3.62 mV
+    before (CI run of ee8f12a). The thresholds and offset runs were made
+    with the padding capacitor as it was (4.96 um).
+
+    With less coupling on each positive input the top plate carries less,
+    and the top-plate margin moved to 17.31 mV at ss_cold and 18.53 mV at
+    ff_hot, below its row's 17.8 mV at ss_cold (margin bench, extracted). The
+    padding capacitor went from 4.96 to 5.14 um (Column switches, padding
+    capacitor), which left 17.92 mV at ss_cold and 17.91 mV at ff_hot.

@@ -220,7 +220,11 @@ CAPACITORS = [
 # Matched and floating nets run in a channel of their own below the lower
 # row, in bands of a ground track and one or two nets: the comparator's
 # inputs and the fine pump nodes nearest the row, then the top plate and the
-# coarse pump nodes, the tap, the copies and the hold pair. Each pump node
+# coarse pump nodes, the tap, the copies and the hold pair. Each input runs
+# alone between ground tracks: on neighbouring tracks they coupled by 3.2 fF,
+# through which the positive input's rise from vpre to the tap in each
+# conversion lifted the floating negative copy by about 5 mV at tap 7
+# (Design notes, section 7.20); apart they couple by 1.0 fF. Each pump node
 # runs alone between its ground tracks, because the packets of p and q nodes
 # move in opposite directions and 1.8 fF between the fine pair took a share
 # of each. The top plate runs alone too, so that it carries 5.5 fF of wire in
@@ -235,7 +239,8 @@ GROUND = "vss"
 # to the nets' tracks in the channels.
 RAILS = {"vss": "vss@upper", "awake": "awake@upper", "vdd": "vdd@upper"}
 LOWER_BANDS = [
-    [("inp", "inn"), ("xtrim/p_fine",), ("xtrim/q_fine",)],
+    [("inp",), ("xtrim/p_fine",), ("xtrim/q_fine",)],
+    [("inn",)],
     [("top",), ("xtrim/p_coarse",)],
     [("xtrim/q_coarse",)],
     [("tap",)],

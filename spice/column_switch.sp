@@ -29,11 +29,13 @@ xdummy  top    pre_b  top  vss  sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 as=1.74 a
 * input switches, kick fingers and drawn wiring, the precharge switch and its
 * dummy, and the top net's wire loads. Cpar does not follow the MIM corner,
 * so the gain is 0.897 at ss_cold and 0.875 at ff_hot, and the margin at those
-* two corners moves 3.6 mV apart per um of Cpad's side: w=l=5.6 left 20.09
-* and 15.53 mV, 5.05 left 18.14 and 17.51 mV (margin bench, extracted), and
-* 4.96 sets them equal, near 17.83 mV (Design notes, section 2.7). The
-* calcomp's schematic alone needed w=l=9.3.
-xpad    top    vss    sky130_fd_pr__cap_mim_m3_1 w=4.96 l=4.96
+* two corners moves about 7 mV apart per um of Cpad's side. With each
+* comparator's inputs on channel tracks of their own, which took about 3 fF
+* of coupling off each positive input (Design notes, section 7.20), w=l=4.96
+* left 17.31 and 18.53 mV, 5.30 left 18.47 and 17.34 mV, and 5.14 sets them
+* near 17.91 mV (margin bench, extracted calcomp, 2026-12-30; section 2.7).
+* The calcomp's schematic alone needed w=l=9.3.
+xpad    top    vss    sky130_fd_pr__cap_mim_m3_1 w=5.14 l=5.14
 
 * Estimated wire load of the top net from the array to the comparators
 cw_top  top    vss    10f
