@@ -155,9 +155,10 @@ passives, as at ff_hot_lowsupply, it was not run.
 
 The crossings were not run again after the ladder's enable switch became a
 pfet_01v8_hvt, nor after the calcomp gained its kick fingers and their pass
-device, the compensation pair grew to 1.6 um and the padding capacitor to
-4.96 um (Design notes, sections 1.2, 4.22, 4.23 and 7.19), so the figures
-above are those of the earlier design.
+device, the compensation pair grew to 1.6 um, each comparator input got a
+channel track of its own and the padding capacitor grew to 5.14 um (Design
+notes, sections 1.2, 4.22, 4.23, 7.19 and 7.20), so the figures above are
+those of the earlier design.
 
 7 Earlier runs
 --------------

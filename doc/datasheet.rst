@@ -233,14 +233,18 @@ margin benches, whose figures bypass moved (Design notes, sections 6.26 and
 
    * - Run
      - What it is
-   * - CI, 9f7edd5
-     - `bash .ci/run` on a clean clone of commit 9f7edd5 with an empty HOME
+   * - CI, 7b40bd0
+     - `bash .ci/run` on a clean clone of commit 7b40bd0 with an empty HOME
        (`signoff run` on each configuration at the corners and seeds of the
        locked limits), whole (README, section 3), on this revision's
        circuits and settings: the column, energy, offset, steps and model
        transients at reltol 1e-3 with trtol 14 and a 0.1 ns step limit
-       (Design notes, sections 6.35 and 6.36). It ended SIGNOFF OPEN, with
-       the figures of the CI run of ee8f12a on the same circuits and decks.
+       (Design notes, sections 6.35 and 6.36). The calcomp ended SIGNOFF
+       PASS; the column ended SIGNOFF FAIL only because its drift row, then
+       listed in signoff/pending, was met; that row has since left the list.
+   * - CI, 9f7edd5
+     - the CI run of commit 9f7edd5, before each comparator input got a
+       channel track of its own and the padding capacitor grew to 5.14 um
    * - CI, 0957db1
      - the CI run of commit 0957db1, on this revision's circuits, with
        those transients at trtol 7
@@ -291,97 +295,97 @@ of the specification are given in the following table.
      - 0
      - 0 in both samples (23 conversions each)
      - tt, 2 samples
-     - extracted, CI 9f7edd5
+     - extracted, CI 7b40bd0
      - met
    * - Code errors over the 17 MAC values after calibration, every corner
      - 0
      - 0 in all ten runs (23 conversions each)
      - 5 corners, 2 samples each
-     - extracted, CI 9f7edd5
+     - extracted, CI 7b40bd0
      - met
    * - Clocks from wake-up until all seven comparators have settled
      - at most 64
-     - 26 in nine runs, 43 at ff_hot, sample 2
+     - 26 in all ten runs
      - 5 corners, 2 samples each
-     - extracted, CI 9f7edd5
+     - extracted, CI 7b40bd0
      - met
    * - Settling within 32 clocks (stretch)
      - at most 32
-     - 26 in nine CI runs and 43 at ff_hot, sample 2; in the threshold model one draw in 2000 at ss_cold settled at 77 clocks (signoff/pending, settle_stretch)
+     - 26 in all ten CI runs; in the threshold model one draw in 2000 at ss_cold settled at 77 clocks (signoff/pending, model_settle)
      - 5 corners, 2 samples each; model over 2000 draws
-     - extracted, CI 9f7edd5; error rate
-     - not met
+     - extracted, CI 7b40bd0; error rate
+     - met in CI; the model over noise settles later (model_settle)
    * - Energy per conversion at 25 MS/s, reference currents included
      - at most 8 pJ
-     - 14.67 pJ: column 12.17 pJ, sequencer at gate level 2.51 pJ
+     - 14.68 pJ
      - tt
-     - column extracted and sequencer at gate level, CI 9f7edd5
+     - column extracted and sequencer at gate level, CI 7b40bd0
      - not met
    * - Offset drift over 20 us after calibration, input-referred, trim forced to 0.25 V
      - at most 1 mV
-     - 0.028, 0.132, 0.259 and 1.021 mV at tap 7, the last with 0.038 mV of hold droop: the kick fingers' pass device lets the threshold follow its history (Design notes, section 4.24)
+     - 0.513, 0.029, 0.894 and 0.115 mV at tap 7 in samples 1 to 4 (1.021 mV in sample 3 before the inputs' own channel tracks; Design notes, sections 4.24 and 7.20)
      - ff_hot, 4 samples (tap 7)
-     - extracted, CI 9f7edd5
-     - not met
+     - extracted, CI 7b40bd0
+     - met
    * - Sleep current, ladder off and weights held
      - at most 200 nA
      - 90.1 nA at 1.62 V, 89.7 nA at 1.98 V
      - ff_hot, vdd 1.62 and 1.98 V
-     - extracted, CI 9f7edd5
+     - extracted, CI 7b40bd0
      - met
    * - Post-calibration thresholds at taps 1, 4 and 7, model against transistors on the same seeds
      - at most 3 mV
-     - 0.45 to 1.92 mV
+     - 0.36 to 1.46 mV
      - tt, 8 samples
-     - model against extracted, CI 9f7edd5
+     - model against extracted, CI 7b40bd0
      - met
    * - Failed checks of the self-checking sequencer bench
      - 0
      - 0
      - one run
-     - RTL in Icarus, CI 9f7edd5
+     - RTL in Icarus, CI 7b40bd0
      - met
    * - Outputs unknown after reset in Icarus
      - 0
      - 0
      - one run
-     - RTL in Icarus, CI 9f7edd5
+     - RTL in Icarus, CI 7b40bd0
      - met
    * - Worst setup slack after routing, slow corner (ss, 100 C, 1.60 V), 5 % derate
      - at least 0
      - 0.795 ns
      - one run
-     - routed netlist, flow bench, CI 9f7edd5
+     - routed netlist, flow bench, CI 7b40bd0
      - met
    * - Worst hold slack after routing, fast corner (ff, -40 C, 1.95 V), 5 % derate
      - at least 0
      - 0.128 ns
      - one run
-     - routed netlist, flow bench, CI 9f7edd5
+     - routed netlist, flow bench, CI 7b40bd0
      - met
    * - Routing, DRC, antenna, slew and capacitance violations after the flow
      - 0
      - 0 (257 cells, 60 flops, 8 of them clocked while converting)
      - one run
-     - routed netlist, flow bench, CI 9f7edd5
+     - routed netlist, flow bench, CI 7b40bd0
      - met
    * - Largest residual offset after calibration at taps 1, 4 and 7
      - at most 5 mV
-     - 0.43 to 3.22 (tt), 0.50 to 3.35 (ss_cold), 1.80 to 4.36 (ff_hot, tap 7 of sample 2), 0.98 to 3.62 (sf_cold), 1.83 to 3.64 mV (fs_hot), each positive input driven as the column drives the top plate; the end point of the dither follows numerical differences (signoff/pending, residual_margin)
+     - 0.63 to 3.37 (tt), 0.55 to 3.32 (ss_cold), 0.57 to 3.54 (ff_hot), 0.69 to 4.55 (sf_cold, tap 7 of sample 15), 0.48 to 2.32 mV (fs_hot), each positive input driven as the column drives the top plate; the end point of the dither follows numerical differences (signoff/pending, residual_margin)
      - 5 corners, 16 samples each
-     - extracted, CI 9f7edd5
-     - not met: 5.43 mV at tap 7 of sf_cold, sample 13, with trtol 7 (CI 0957db1); inside the whole column comparator 7 fails 5 mV at ff_hot and sf_cold (column_offset_residual below)
+     - extracted, CI 7b40bd0
+     - not met: 5.43 mV at tap 7 of sf_cold, sample 13, with trtol 7 (CI 0957db1); inside the whole column comparator 7 fails 5 mV at ss_cold and sf_cold (column_offset_residual below)
    * - Largest uncalibrated offset at the same taps (printed beside the residual)
      - printed
-     - 2.49 to 15.34 (tt), 3.05 to 12.22 (ss_cold), 2.05 to 14.97 (ff_hot), 4.97 to 15.73 (sf_cold), 2.18 to 13.96 mV (fs_hot)
+     - 0.51 to 8.14 (tt), 1.49 to 8.66 (ss_cold), 2.34 to 9.67 (ff_hot), 0.85 to 12.31 (sf_cold), 1.70 to 9.27 mV (fs_hot)
      - 5 corners, 16 samples each
-     - extracted, CI 9f7edd5
+     - extracted, CI 7b40bd0
      - printed
    * - Input-referred noise, rms, estimated from .noise (stretch)
      - at most 1 mV
      - 0.363 (ss_cold) to 0.469 mV (ff_hot), 0.410 mV at tt
      - 5 corners
-     - comparator core schematic, an estimate, CI 9f7edd5
+     - comparator core schematic, an estimate, CI 7b40bd0
      - met
 
 The project's own rows hold the parts of the design that the specification's
@@ -401,49 +405,49 @@ rows rest on. They are given in the following table.
      - exactly 1
      - 1 at reltol 1e-4 and 0.5 ns, 1 at reltol 1e-3, trtol 14 and 0.1 ns
      - tt
-     - extracted, CI 9f7edd5
+     - extracted, CI 7b40bd0
      - met
    * - Smallest and largest coarse pump step over +-0.2 V of trim, mV of trim
      - 13.2 to 45.6
-     - 18.22 (ss_cold) to 31.43 mV (tt)
+     - 17.97 (ss_cold) to 31.50 mV (tt)
      - 5 corners
-     - extracted, CI 9f7edd5
+     - extracted, CI 7b40bd0
      - met
    * - Smallest and largest fine pump step over +-0.2 V of trim, mV of trim
      - 3.1 to 9.2
-     - 2.42 (ss_cold, the fine step away from zero at tap 1 and +0.2 V of trim), 3.22 (sf_cold) to 8.58 mV (ff_hot) elsewhere
+     - 2.39 (ss_cold, the fine step away from zero at tap 1 and +0.2 V of trim), 3.19 (sf_cold) to 8.59 mV (ff_hot) elsewhere
      - 5 corners
-     - extracted, CI 9f7edd5
+     - extracted, CI 7b40bd0
      - not met at ss_cold
    * - Largest fine pump step referred to the input, over +-0.2 V of trim
      - at most 2 mV
-     - 7.66 (tt), 5.69 (ff_hot), 7.64 mV (fs_hot); no figure at ss_cold and sf_cold, where a threshold did not follow the last step
+     - 7.65 (tt), 5.66 (ff_hot), 7.66 mV (fs_hot); no figure at ss_cold and sf_cold, where a threshold did not follow the last step
      - 5 corners
-     - extracted, CI 9f7edd5
+     - extracted, CI 7b40bd0
      - not met
    * - Smallest threshold shift at +-0.2 V of trim (trim reach)
      - at least 25.8 mV
-     - 28.58 (tt), 28.97 (ss_cold), 28.42 (ff_hot), 30.50 (sf_cold), 30.27 mV (fs_hot), less than twice the largest uncalibrated offset (signoff/pending, trim_reach_twice)
+     - 28.40 (tt), 28.82 (ss_cold), 28.17 (ff_hot), 30.01 (sf_cold), 30.21 mV (fs_hot), less than twice the largest uncalibrated offset (signoff/pending, trim_reach_twice)
      - 5 corners
-     - extracted, CI 9f7edd5
+     - extracted, CI 7b40bd0
      - met
    * - Smallest distance of a MAC level from its tap before the decision
      - at least 17.8 mV
-     - 26.83 (tt), 17.84 (ss_cold), 17.82 (ff_hot), 24.57 (sf_cold), 27.01 mV (fs_hot); 17.796 mV at ff_hot in CI e528ef3 with device bypass
+     - 26.84 (tt), 17.92 (ss_cold), 17.91 (ff_hot), 24.58 (sf_cold), 27.03 mV (fs_hot); 17.796 mV at ff_hot in CI e528ef3 with device bypass
      - 5 corners
-     - extracted, CI 9f7edd5
+     - extracted, CI 7b40bd0
      - met
    * - Decision time of the drawn calcomp at 5 mV overdrive (calcomp configuration)
      - at most 2.5 ns
-     - 1.43 (tt), 2.16 (ss_cold), 1.16 ns (ff_hot)
+     - 1.43 (tt), 2.17 (ss_cold), 1.16 ns (ff_hot)
      - tt, ss_cold, ff_hot
-     - extracted calcomp, CI 9f7edd5
+     - extracted calcomp, CI 7b40bd0
      - met
    * - Calibrated threshold of comparators 1, 4 and 7 searched inside the whole column (column_offset_residual, outside CI)
      - at most 5 mV
-     - comparator 7: 3.20 to 4.04 (tt), 4.25 to 4.98 (ss_cold), 4.18 to 5.62 (ff_hot), 4.87 to 6.06 (sf_cold), 2.98 to 3.27 mV (fs_hot); comparator 4 at most 3.88, comparator 1 at most 1.92 mV
+     - comparator 7: 3.08 to 3.62 (tt), 3.65 to 5.23 (ss_cold), 3.46 to 4.67 (ff_hot), 4.58 to 5.12 (sf_cold), 1.26 to 1.79 mV (fs_hot); comparator 4 at most 2.70, comparator 1 at most 2.75 mV
      - 5 corners, 2 samples each
-     - extracted calcomp, `make thresholds` on this revision
+     - extracted calcomp, the thresholds bench corner by corner (signoff sim, 2026-12-30) on this revision's calcomp with the padding capacitor at 4.96 um
      - not met (signoff/pending, column_thresholds)
 
 The threshold model, in its `make error-rate` run before the kick fingers,
@@ -457,10 +461,10 @@ noise that the transistor benches cannot show. At sf_cold the model left
 1 % of comparators more than 5.13 mV from their taps after calibration (9.03
 mV at most), where the offset bench's 16 samples then read 3.21 mV at most.
 
-In the energy bench of the CI run of 9f7edd5 the column took 12.17 pJ per
+In the energy bench of the CI run of 7b40bd0 the column took 12.17 pJ per
 conversion (vdd 8.88, vladder 1.93, vref 0.93, clock input 0.43 pJ; vpre
 takes energy back, which counts as zero) and the sequencer at gate level
-2.51 pJ (vdd 1.68, clock input 0.83), 14.67 pJ in all. In the CI run of a2e72f4, before
+2.51 pJ (vdd 1.68, clock input 0.83), 14.68 pJ in all. In the CI run of a2e72f4, before
 the kick fingers, the column took 11.29 pJ and the sequencer at gate level
 2.51 pJ (vdd 1.68, clock input 0.83 pJ, synthesised netlist without its
 clock tree, about 0.25 pJ below the routed one). The calcomp's own energy in
@@ -494,14 +498,14 @@ table.
      - Size
      - Area
    * - calcomp, one
-     - drawn (layout/calcomp.py), calcomp configuration's run in the CI runs
-       of 5a074d8 and ee8f12a
-     - 305.9 um by 39.3 um
-     - 12,023 um2
+     - drawn (layout/calcomp.py), calcomp configuration's run in the CI run
+       of 7b40bd0
+     - 305.9 um by 40.7 um
+     - 12,445 um2
    * - 7 calcomps
      - stacked in one column
-     - 305.9 um by 275.1 um
-     - 84,161 um2
+     - 305.9 um by 284.9 um
+     - 87,115 um2
    * - sequencer
      - routed by the flow bench at 40 % utilisation (die), CI run of
        e528ef3; its cells take 2,928 um2
@@ -519,15 +523,15 @@ table.
      - 30 um by 50 um
      - 1,500 um2
    * - column switches, Cpad and kit buffers
-     - estimate: 12 um precharge switch, 5.6 um Cpad, write driver, 30 kit
+     - estimate: 12 um precharge switch, 5.14 um Cpad, write driver, 30 kit
        cells
      - 
      - 600 um2
    * - column
      - estimate: the calcomp stack with a strip of 90 um beside it for the
        sequencer, bitcells, ladder and switches
-     - 396 um by 275 um
-     - about 109,000 um2
+     - 396 um by 285 um
+     - about 113,000 um2
 
 The seven calcomps take 77 % of the estimated column, because the drawn
 calcomp lays its capacitors in a line beside its logic.
@@ -542,13 +546,13 @@ The plots are made by the scripts beside them in doc/ (`make plots` and
 
 Codes read at each valid strobe of the column bench against the code of each
 conversion's MAC value, at every corner and in both samples (extracted
-calcomps, CI run of 9f7edd5).
+calcomps, CI run of 7b40bd0).
 
 .. image:: column_calibration.png
 
 Each comparator's trim (hold less bias) over its 64 calibration clocks in the
 first sample of each corner, the first 16 with the coarse step (same runs).
-At ss_cold, sf_cold and fs_hot a few comparators still reverse at every clock while
+At every corner a few comparators still reverse at every clock while
 their trim walks by a few tenths of a mV per clock at the end of
 calibration; the cause was not traced.
 
@@ -556,7 +560,7 @@ calibration; the cause was not traced.
 
 Offsets at taps 1, 4 and 7 before calibration and after it, on the
 transistors and in the threshold model, in the eight samples of the model
-bench at tt (CI run of 9f7edd5), whose transistors' thresholds come from its
+bench at tt (CI run of 7b40bd0), whose transistors' thresholds come from its
 calibration transient with each positive input on an isolated Ctop / 7
 (signoff/pending, model_drive). The dashed lines are the residual offset
 limit.
@@ -569,7 +573,9 @@ and wired by hand, with the input and compensation pairs as common-centroid
 quads and the two halves of the latch mirrored about the quads' axis. The
 input quads end in the kick-cancelling fingers, which a pass device at the
 core's left end feeds from the clock, and a dummy lies on the axis between the
-compensation quads. Magic and KLayout find no DRC error and
+compensation quads. Below the lower row, each comparator input runs to its
+switches on a channel track of its own between ground tracks (Design notes,
+section 7.20). Magic and KLayout find no DRC error and
 netgen matches the layout (signoff run of the calcomp configuration on the
 layout shown).
 

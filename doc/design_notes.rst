@@ -495,7 +495,7 @@ named.
     sf_cold over 16 samples, which is why the pass device came in (its
     drawing is in section 7.19), so neither drive meets both rows. A drive that sets kick_clk's
     high level and edge without floating, such as a small inverter from a
-    lower rail, has not been tried (signoff/pending, offset_drift).
+    lower rail, has not been tried. The row is met since section 7.20.
 
 4.25 A keeper on kick_clk after the decision
     A weak pfet (w 0.42, l 0.5 um) from vdd to kick_clk, gated by ready_b,
@@ -1847,3 +1847,14 @@ named.
     ff_hot, below its row's 17.8 mV at ss_cold (margin bench, extracted). The
     padding capacitor went from 4.96 to 5.14 um (Column switches, padding
     capacitor), which left 17.92 mV at ss_cold and 17.91 mV at ff_hot.
+
+    In the CI run of 7b40bd0 (extracted calcomp, every locked row) the drift
+    bench read 0.513, 0.029, 0.894 and 0.115 mV at ff_hot, samples 1 to 4,
+    where sample 3 had read 1.021 mV, so the drift row is met; the mechanism
+    of section 4.24 was not traced further, and sample 1 rose from 0.259 mV.
+    Every column run settled in 26 clocks, where ff_hot, sample 2, had taken
+    43, and the top-plate margin read 17.92 and 17.91 mV. signoff fails a
+    pending row under which nothing fails, so that run ended SIGNOFF FAIL on
+    the drift row's pending entry alone; the entry and the settling stretch
+    row's left signoff/pending after it, and no whole CI run has been made
+    since.

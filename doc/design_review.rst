@@ -299,7 +299,6 @@ The findings are listed in the following table.
      - Column tap 7, tt: +10.2 mV; kick moves the driven top plate, not the
        copies.
      - high
-     - Kick fingers; 2/2 um switches; 1.6 um pair.
-     - offset bench; make thresholds
-     - open: column tap 7 6.06 mV (sf_cold); drift, fine step
-       regressed
+     - Kick fingers; 1.6 um pair; inputs on own tracks.
+     - offset bench; thresholds bench
+     - open: column tap 7 5.23 mV; drift, fine step regressed

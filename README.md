@@ -14,28 +14,28 @@ verification, the set-up and the files.
 
 ## 1 Status
 
-In the CI run of 9f7edd5 (`bash .ci/run` on a clean clone with an empty HOME, section 3) the column converted with
+In the CI run of 7b40bd0 (`bash .ci/run` on a clean clone with an empty HOME, section 3) the column converted with
 no code error in all ten column runs (five corners, two samples each) with the calcomp's drawn and extracted
-layout in every bench, and settled in 26 clocks in nine of them and in 43 in one (ff_hot, sample 2), within the
-settling row's 64 clocks but past the stretch row's 32 (signoff/pending, settle_stretch). The sleep current met
-its row at ff_hot at both supplies (90.1 nA at 1.62 V, 89.7 nA at 1.98 V), and the threshold model agreed with the
-transistors within 1.92 mV at tt over 8 samples. The offset bench, which drives each positive input as the column
-drives the top plate, read 0.43 to 4.36 mV after calibration in all 80 of its runs, but the residual offset row
-is not met: the same circuits read 5.43 mV at tap 7 of sf_cold with trtol 7 (CI run of 0957db1; signoff/pending,
-residual_margin), and inside the whole column comparator 7 fails 5 mV at ff_hot and sf_cold: 5.62 and 6.06 mV in
-sample 1, 2.98 to 4.98 mV in the other eight runs, with comparators 4 and 1 within 3.88 and 1.92 mV (`make
-thresholds` on this revision, five corners, two samples each, extracted calcomp; signoff/pending, column_thresholds). The
-kick-cancelling fingers lower the offset seen inside the column at tt (comparator 7 still fails 5 mV at ff_hot
-and sf_cold; Design notes, section 4.22) and cost two rows that held before
-them: the drift bench read 1.02 mV against 1 mV in one of its four samples at ff_hot (section 4.24), and the fine
-pump step away from zero at tap 1 and +0.2 V of trim read 2.42 mV against 3.1 mV at ss_cold. Energy per
-conversion is 14.67 pJ against 8 pJ, and the fine pump step referred to the input is not met. The column's
-configuration ended SIGNOFF OPEN: everything that failed is listed in signoff/pending. Only a last line of
-SIGNOFF PASS is signed off.
+layout in every bench, and settled in 26 clocks in all ten, within the settling row's 64 clocks and the stretch
+row's 32. The sleep current met its row at ff_hot at both supplies (90.1 nA at 1.62 V, 89.7 nA at 1.98 V), the
+drift bench read 0.03 to 0.89 mV against 1 mV (four samples at ff_hot), and the threshold model agreed with the
+transistors within 1.46 mV at tt over 8 samples. The offset bench, which drives each positive input as the column
+drives the top plate, read 0.48 to 4.55 mV after calibration in all 80 of its runs, but the residual offset row
+is not met: an earlier revision's circuits read 5.43 mV at tap 7 of sf_cold with trtol 7 (CI run of 0957db1;
+signoff/pending, residual_margin), and inside the whole column comparator 7 still misses 5 mV at ss_cold and
+sf_cold in sample 1, by 0.23 and 0.12 mV (5.23 and 5.12 mV; 1.26 to 4.67 mV in the other eight runs), with
+comparators 4 and 1 within 2.70 and 2.75 mV (thresholds bench on this revision's circuits before the padding
+capacitor's last change, five corners, two samples each, extracted calcomp; Design notes, section 7.20;
+signoff/pending, column_thresholds). Running each comparator input on a channel track of its own took comparator
+7 there from at most 6.06 mV. The fine pump step away from zero at tap 1 and +0.2 V of trim reads 2.39 mV
+against 3.1 mV at ss_cold, energy per conversion is 14.68 pJ against 8 pJ, and the fine pump step referred to the
+input is not met. That run ended SIGNOFF FAIL for the column, because the drift row, listed in signoff/pending
+since it read 1.02 mV, now held; the row has since left the list, so that everything that fails in that run is
+listed there, and no whole CI run has been made since (section 3). Only a last line of SIGNOFF PASS is signed off.
 
-The whole CI run of 9f7edd5 took 74 minutes on this 8-core machine, within the 90 asked of it and CI's limit of
-120, and the CI run of 0101aec, with the same circuits and benches, passed in 60 minutes (3607 s) on the machine
-that judges CI (section 3).
+The whole CI run of 7b40bd0 took 78 minutes on this 8-core machine, within CI's limit of 120 and the 90 asked of
+it here, but the last landing before it (19cbdee, with 9f7edd5's circuits and benches) passed CI in 5646 s, 94
+minutes, on the machine that judges CI, past the 90 (signoff/pending, ci_time).
 signoff/pending lists every row and part that is not met, not run or not built, and CI prints it.
 
 ## 2 Verification
@@ -125,34 +125,35 @@ over mismatch draws and input patterns at every corner, outside CI (Code error r
 the sequencer's flow alone, and `make crossings` runs the short benches once at the crossings of the
 specification's ranges that the locked corners leave out (Crossings document).
 
-The whole CI run of commit 9f7edd5 (`bash .ci/run` on a clean clone with an empty HOME, 8 cores, from 20:56 UTC)
-took 74 minutes (4456 s), within the 90 asked of it and CI's limit of 120 minutes, and ended green: SIGNOFF PASS
-for the calcomp and SIGNOFF OPEN for the column, every failed row being listed in signoff/pending. Its figures are
-those of the CI run of ee8f12a, on the same circuits and decks. Its benches, each run on one core with every core
-busy, are given in the following table, in minutes from the start of the column's configuration, which began
-about a minute in (set-up, pytest, layout, synthesis and the calcomp configuration's 24 s).
+The whole CI run of commit 7b40bd0 (`bash .ci/run` on a clean clone with an empty HOME, 8 cores, from 03:27 UTC)
+took 77 minutes (4636 s), within CI's limit of 120 minutes: SIGNOFF PASS for the calcomp, and SIGNOFF FAIL for the
+column, whose only failure not in signoff/pending was that pending list's drift row, which the run met (0.89 mV
+against 1 mV); that row has since been removed, and no whole CI run has been made since. The planted faults were all
+caught. Its benches, each run on one core with every core busy, are given in the following table.
 
-| Bench | Runs | Each | Minutes from the start | Run minutes |
-|---|---|---|---|---|
-| column | 10 (5 corners, 2 samples) | 13.4 to 17.7 min | 0 to 30, eight runs and then two | 161 |
-| energy | 1 (tt) | 22.2 min, the column deck and then the gate-level deck | 16 to 38 | 22 |
-| drift | 4 (ff_hot, tap 7) | 11.0 to 11.3 min | 16 to 28 | 45 |
-| sleep | 2 (ff_hot, 1.62 and 1.98 V) | 8.1 to 10.0 min | 18 to 36 | 18 |
-| model | 8 (tt) | 5.3 to 7.2 min | 27 to 41 | 51 |
-| sequencer | 1 | seconds | 35 | 0 |
-| flow | 1 | 2.0 min | 35 to 37 | 2 |
-| offset | 80 (5 corners, 16 samples) | 1.3 to 2.5 min | 35 to 57 | 154 |
-| noise | 5 | seconds | 56 | 0 |
-| flip | 1, two sweeps | 1.7 min | 56 to 58 | 2 |
-| steps | 5 | 1.5 to 2.0 min | 56 to 58 | 9 |
-| margin | 5 | 4.5 to 5.1 min | 57 to 63 | 24 |
-| planted faults | 3 (steps at 5 corners; sleep at 2 supplies; sequencer bench), all caught | steps 1.7 to 1.8 min, sleep 8.3 and 10.2 min, the sequencer bench seconds | 63 to 73 | about 27 |
+| Bench | Runs | Each | Run minutes |
+|---|---|---|---|
+| column | 10 (5 corners, 2 samples) | 14.2 to 15.7 min | 149 |
+| energy | 1 (tt) | 24.1 min, the column deck and then the gate-level deck | 24 |
+| drift | 4 (ff_hot, tap 7) | 12.2 to 12.5 min | 50 |
+| sleep | 2 (ff_hot, 1.62 and 1.98 V) | 8.6 to 12.2 min | 21 |
+| model | 8 (tt) | 7.7 to 9.3 min | about 68 |
+| sequencer | 1 | seconds | 0 |
+| flow | 1 | about 2 min | 2 |
+| offset | 80 (5 corners, 16 samples) | 1.5 to 2.8 min | 166 |
+| noise | 5 | seconds | 0 |
+| flip | 1, two sweeps | 1.8 min | 2 |
+| steps | 5 | 1.7 to 1.9 min | 9 |
+| margin | 5 | 4.0 to 4.8 min | 22 |
+| planted faults | 3 (steps at 5 corners; sleep at 2 supplies; sequencer bench), all caught | 627 s in all | about 27 |
 
-The spec runs took 487 run minutes on eight cores, 63 minutes of wall time, and the planted faults 10.3 minutes,
-most of it the two sleep runs of ladder_enable_tied_on. A run's cost is its number of Newton iterations, set by
+The spec runs of the CI run of 9f7edd5 took 487 run minutes on eight cores and 63 minutes of wall time; those of
+7b40bd0 about 510 run minutes and 66 minutes (3954 s).
+In both, most of the planted faults' time is the two sleep runs of ladder_enable_tied_on. A run's cost is its number of Newton iterations, set by
 three to seven comparators regenerating at their thresholds and running their pump sequences in every
-calibration clock, times each extracted calcomp's 198 transistors (sections 6.29, 6.35 and 6.36). The ten column
-runs and 80 offset runs that the locked corners and samples fix took 315 of the 487 run minutes. The CI run of
+calibration clock, times each extracted calcomp's 198 transistors (sections 6.29, 6.35 and 6.36). In the CI run of
+9f7edd5 the ten column runs and 80 offset runs that the locked corners and samples fix took 315 of the 487 run
+minutes, and in that of 7b40bd0 315 of about 510. The CI run of
 ee8f12a, with the same decks, took 82 minutes here (558 run minutes, every bench slower), and the CI run of
 0957db1, at trtol 7, took 96 minutes here (645 run minutes, 12.3 minutes of faults). `make column`, the main job,
 took 44 minutes on an earlier machine with nothing else running (both tt samples side by side, commit 9a1aed7,
