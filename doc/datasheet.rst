@@ -317,7 +317,7 @@ of the specification are given in the following table.
      - met in CI; the model over noise settles later (model_settle)
    * - Energy per conversion at 25 MS/s, reference currents included
      - at most 8 pJ
-     - 14.68 pJ
+     - 14.68 pJ: column 12.17 pJ, sequencer at gate level 2.51 pJ
      - tt
      - column extracted and sequencer at gate level, CI 7b40bd0
      - not met

@@ -626,7 +626,7 @@ named.
     Attempt 2, the tail precharged to the awake rail by a pfet (0.42/0.15 um,
     gate on the core's clock), added to extracted netlists: the delay bench
     read 2.56 ns at ss_cold against 2.5 ns, so it was not drawn. On the
-    present circuit the offset bench read -0.35 / +0.67, -0.46 / -0.89,
+    circuit of 19cbdee the offset bench read -0.35 / +0.67, -0.46 / -0.89,
     +1.89 / +2.26 mV at sf_cold.
 
     Attempt 3, the tail precharged by an nfet from the awake rail (0.42/0.15
@@ -1805,11 +1805,10 @@ named.
     coupled them by 3.22 fF. In conversion the positive input rises from vpre
     to the top plate's level each time the top plate is shared, about 0.75 V
     at tap 7, while the negative input sits on its copy, which floats after
-    the precharge; through the coupling the copy rose by about 5 mV at tap 7
-    (offset bench, sf_cold, sample 1, with the copy saved: about 4.5 mV with
-    the inputs on neighbouring tracks, and 5.6 mV at the decision with the
-    sampling switches of section 4.27). In calibration both inputs sit on their tap and nothing
-    rises. The step grows with the tap, as the column's thresholds did.
+    the precharge; through the coupling the copy rose by about 4.5 mV at
+    tap 7 (offset bench, sf_cold, sample 1, with the copy saved), and by 5.6
+    mV at the decision with the sampling switches of section 4.27. In
+    calibration both inputs sit on their tap and nothing rises. The step grows with the tap, as the column's thresholds did.
     Taken out of the extracted netlists of the thresholds bench's runs of
     2026-12-29 (scratch copies), the coupling moved comparator 7 from +5.62 /
     +4.18 to +3.35 / +1.93 mV at ff_hot and from +6.06 / +4.87 to +3.03 /

@@ -301,4 +301,4 @@ The findings are listed in the following table.
      - high
      - Kick fingers; 1.6 um pair; inputs on own tracks.
      - offset bench; thresholds bench
-     - open: column tap 7 5.23 mV; drift, fine step regressed
+     - open: column tap 7 5.23 mV; fine step regressed

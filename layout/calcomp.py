@@ -223,7 +223,7 @@ CAPACITORS = [
 # coarse pump nodes, the tap, the copies and the hold pair. Each input runs
 # alone between ground tracks: on neighbouring tracks they coupled by 3.2 fF,
 # through which the positive input's rise from vpre to the tap in each
-# conversion lifted the floating negative copy by about 5 mV at tap 7
+# conversion lifted the floating negative copy by about 4.5 mV at tap 7
 # (Design notes, section 7.20); apart they couple by 1.0 fF. Each pump node
 # runs alone between its ground tracks, because the packets of p and q nodes
 # move in opposite directions and 1.8 fF between the fine pair took a share

@@ -33,7 +33,7 @@ input is not met. That run ended SIGNOFF FAIL for the column, because the drift 
 since it read 1.02 mV, now held; the row has since left the list, so that everything that fails in that run is
 listed there, and no whole CI run has been made since (section 3). Only a last line of SIGNOFF PASS is signed off.
 
-The whole CI run of 7b40bd0 took 78 minutes on this 8-core machine, within CI's limit of 120 and the 90 asked of
+The whole CI run of 7b40bd0 took 77 minutes on this 8-core machine, within CI's limit of 120 and the 90 asked of
 it here, but the last landing before it (19cbdee, with 9f7edd5's circuits and benches) passed CI in 5646 s, 94
 minutes, on the machine that judges CI, past the 90 (signoff/pending, ci_time).
 signoff/pending lists every row and part that is not met, not run or not built, and CI prints it.
@@ -145,7 +145,7 @@ caught. Its benches, each run on one core with every core busy, are given in the
 | flip | 1, two sweeps | 1.8 min | 2 |
 | steps | 5 | 1.7 to 1.9 min | 9 |
 | margin | 5 | 4.0 to 4.8 min | 22 |
-| planted faults | 3 (steps at 5 corners; sleep at 2 supplies; sequencer bench), all caught | 627 s in all | about 27 |
+| planted faults | 3 (steps at 5 corners; sleep at 2 supplies; sequencer bench), all caught | steps 1.4 to 1.7 min, sleep 8.4 and 10.4 min, the sequencer bench seconds; 627 s of wall time | 27 |
 
 The spec runs of the CI run of 9f7edd5 took 487 run minutes on eight cores and 63 minutes of wall time; those of
 7b40bd0 about 510 run minutes and 66 minutes (3954 s).
